@@ -6,18 +6,25 @@ export TMPDIR ?= /tmp
 
 all: rtl modulator
 
+# python packages of the benches, model and tests, installed once per requirements change
+PYTHON_DEPS := build/python-deps.stamp
+$(PYTHON_DEPS): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
+
 include mk/logic.mk
 
 # whole circuit on transistors at the typical corner, the three DC inputs
-modulator: rtl
+modulator: rtl $(PYTHON_DEPS)
 	$(SIGNOFF) sim signoff/spandel.toml dc --corner tt
 
 test: rtl pytest
 
-pytest:
+pytest: $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q tests
 
-fit:
+fit: $(PYTHON_DEPS)
 	$(PYTHON) model/fit_gains.py model/swing_ss_cold.toml doc/loop_fit.md
 
 clean:

@@ -10,6 +10,13 @@ quantizer thresholds: ladder, seven comparators and clkgen, trip points by bisec
 * comparator 4 at exact balance is symmetric and its latch never resolves
 .param x1=-3.0003 x2=-2.0003 x3=-1.0003 x4=-0.0003 x5=0.9997 x6=1.9997 x7=2.9997
 
+* prior: the input of the cycle before the decision, in lsb from each trial point. With prior set,
+* the search runs again with the previous decision prior lsb above and then below, and prints how
+* far that moves each trip point
+.param prior=0
+.csparam prior_lsb={prior}
+.csparam supply_cs={vdd}
+
 * supply, enable and clock
 vsup vdd 0 {vdd}
 vss vss 0 0
@@ -40,20 +47,24 @@ xcwvcm vcm vss cparasitic c=20f
 xcwen en vss cparasitic c=20f
 
 * differential inputs around vdd/2 through 1 kOhm, standing for int2
-vip1 ip1 0 {vdd/2+x1*vdd/28}
-vin1 in1 0 {vdd/2-x1*vdd/28}
-vip2 ip2 0 {vdd/2+x2*vdd/28}
-vin2 in2 0 {vdd/2-x2*vdd/28}
-vip3 ip3 0 {vdd/2+x3*vdd/28}
-vin3 in3 0 {vdd/2-x3*vdd/28}
-vip4 ip4 0 {vdd/2+x4*vdd/28}
-vin4 in4 0 {vdd/2-x4*vdd/28}
-vip5 ip5 0 {vdd/2+x5*vdd/28}
-vin5 in5 0 {vdd/2-x5*vdd/28}
-vip6 ip6 0 {vdd/2+x6*vdd/28}
-vin6 in6 0 {vdd/2-x6*vdd/28}
-vip7 ip7 0 {vdd/2+x7*vdd/28}
-vin7 in7 0 {vdd/2-x7*vdd/28}
+* the prior offset is stacked under every input until the second cycle's ph2 opens
+vprior prior 0 0
+bprep prep 0 v = v(prior)*max(0, min(1, (533n - time)/1n))
+bpren pren 0 v = -v(prior)*max(0, min(1, (533n - time)/1n))
+vip1 ip1 prep {vdd/2+x1*vdd/28}
+vin1 in1 pren {vdd/2-x1*vdd/28}
+vip2 ip2 prep {vdd/2+x2*vdd/28}
+vin2 in2 pren {vdd/2-x2*vdd/28}
+vip3 ip3 prep {vdd/2+x3*vdd/28}
+vin3 in3 pren {vdd/2-x3*vdd/28}
+vip4 ip4 prep {vdd/2+x4*vdd/28}
+vin4 in4 pren {vdd/2-x4*vdd/28}
+vip5 ip5 prep {vdd/2+x5*vdd/28}
+vin5 in5 pren {vdd/2-x5*vdd/28}
+vip6 ip6 prep {vdd/2+x6*vdd/28}
+vin6 in6 pren {vdd/2-x6*vdd/28}
+vip7 ip7 prep {vdd/2+x7*vdd/28}
+vin7 in7 pren {vdd/2-x7*vdd/28}
 rip1 ip1 inp1 1k
 rin1 in1 inn1 1k
 rip2 ip2 inp2 1k
@@ -119,103 +130,136 @@ xcq7 q7 vss cparasitic c=30f
 save vdd ph1d q1 q2 q3 q4 q5 q6 q7
 
 * bracket of +-0.5 lsb around each ideal trip point, 9 steps to 0.002 lsb; the first step runs
-* at the deck's values
+* at the deck's values. Case 0 decides in one cycle from the initial state; cases 1 and 2 run two
+* cycles with the first input prior lsb above and then below the trial point.
 let ideal = vector(7) - 3
-let lo = ideal - 0.5003
-let hi = ideal + 0.4997
 let undecided = 0
 let misstarted = 0
-let pass = 0
+let cases = 1
+if prior_lsb ne 0
+  let cases = 3
+end
+let err0 = ideal*0
+let shift = 0
 let mid = ideal
 let qv = ideal
 let high = ideal
 let low = ideal
-let supply = 0
-let half = 0
-let unit = 0
+let supply = supply_cs
+let half = supply/2
+let unit = supply/28
 let last = 0
 let v = 0
-while pass lt 9
-  let mid = (lo + hi)/2
-  if pass gt 0
-    let v = half + mid[0]*unit
-    alter vip1 $&v
-    let v = half - mid[0]*unit
-    alter vin1 $&v
-    let v = half + mid[1]*unit
-    alter vip2 $&v
-    let v = half - mid[1]*unit
-    alter vin2 $&v
-    let v = half + mid[2]*unit
-    alter vip3 $&v
-    let v = half - mid[2]*unit
-    alter vin3 $&v
-    let v = half + mid[3]*unit
-    alter vip4 $&v
-    let v = half - mid[3]*unit
-    alter vin4 $&v
-    let v = half + mid[4]*unit
-    alter vip5 $&v
-    let v = half - mid[4]*unit
-    alter vin5 $&v
-    let v = half + mid[5]*unit
-    alter vip6 $&v
-    let v = half - mid[5]*unit
-    alter vin6 $&v
-    let v = half + mid[6]*unit
-    alter vip7 $&v
-    let v = half - mid[6]*unit
-    alter vin7 $&v
+let stop = 359e-9
+let case = 0
+while case lt cases
+  let lo = ideal - 0.5003
+  let hi = ideal + 0.4997
+  let v = 0
+  let stop = 359e-9
+  if case eq 1
+    let v = prior_lsb*unit
+    let stop = 714e-9
   end
-  tran 2n 359n 0 20n
+  if case eq 2
+    let v = -prior_lsb*unit
+    let stop = 714e-9
+  end
+  alter vprior dc = $&v
+  let pass = 0
+  while pass lt 9
+    let mid = (lo + hi)/2
+    if (pass gt 0) or (case gt 0)
+      let v = half + mid[0]*unit
+      alter vip1 $&v
+      let v = half - mid[0]*unit
+      alter vin1 $&v
+      let v = half + mid[1]*unit
+      alter vip2 $&v
+      let v = half - mid[1]*unit
+      alter vin2 $&v
+      let v = half + mid[2]*unit
+      alter vip3 $&v
+      let v = half - mid[2]*unit
+      alter vin3 $&v
+      let v = half + mid[3]*unit
+      alter vip4 $&v
+      let v = half - mid[3]*unit
+      alter vin4 $&v
+      let v = half + mid[4]*unit
+      alter vip5 $&v
+      let v = half - mid[4]*unit
+      alter vin5 $&v
+      let v = half + mid[5]*unit
+      alter vip6 $&v
+      let v = half - mid[5]*unit
+      alter vin6 $&v
+      let v = half + mid[6]*unit
+      alter vip7 $&v
+      let v = half - mid[6]*unit
+      alter vin7 $&v
+    end
+    tran 2n $&stop 0 20n
 
-  let last = length(v(q1)) - 1
-  let supply = v(vdd)[last]
-  let half = supply/2
-  let unit = supply/28
-  let qv = vector(7)*0
-  let qv[0] = v(q1)[last]
-  let qv[1] = v(q2)[last]
-  let qv[2] = v(q3)[last]
-  let qv[3] = v(q4)[last]
-  let qv[4] = v(q5)[last]
-  let qv[5] = v(q6)[last]
-  let qv[6] = v(q7)[last]
-  let high = qv gt 0.8*supply
-  let low = qv lt 0.2*supply
-  let undecided = undecided + mean(1 - high - low)*7
-  meas tran ph1mid find v(ph1d) at=100n
-  let misstarted = misstarted + (ph1mid lt 0.8*supply)
-  let lo = high*lo + (1 - high)*mid
-  let hi = high*mid + (1 - high)*hi
-  let pass = pass + 1
-  destroy all
+    let last = length(v(q1)) - 1
+    let qv = vector(7)*0
+    let qv[0] = v(q1)[last]
+    let qv[1] = v(q2)[last]
+    let qv[2] = v(q3)[last]
+    let qv[3] = v(q4)[last]
+    let qv[4] = v(q5)[last]
+    let qv[5] = v(q6)[last]
+    let qv[6] = v(q7)[last]
+    let high = qv gt 0.8*supply
+    let low = qv lt 0.2*supply
+    let undecided = undecided + mean(1 - high - low)*7
+    meas tran ph1mid find v(ph1d) at=100n
+    let misstarted = misstarted + (ph1mid lt 0.8*supply)
+    let lo = high*lo + (1 - high)*mid
+    let hi = high*mid + (1 - high)*hi
+    let pass = pass + 1
+    destroy all
+  end
+
+  * a trip point left at an edge of the bracket lies beyond it, and the edge is printed
+  let err = (lo + hi)/2 - ideal
+  let atlow = (lo - ideal) lt -0.5
+  let athigh = (hi - ideal) gt 0.499
+  let err = atlow*(-0.5) + athigh*0.5 + (1 - atlow - athigh)*err
+  if case eq 0
+    let err0 = err
+  else
+    let moved = vecmax(abs(err - err0))
+    if moved gt shift
+      let shift = moved
+    end
+  end
+  let case = case + 1
 end
 
-* a trip point left at an edge of the bracket lies beyond it, and the edge is printed
-let err = (lo + hi)/2 - ideal
-let atlow = (lo - ideal) lt -0.5
-let athigh = (hi - ideal) gt 0.499
-let err = atlow*(-0.5) + athigh*0.5 + (1 - atlow - athigh)*err
 * a step whose clock did not start in ph1 has no reset before its decision, so no figure is valid
 if misstarted gt 0
-  let err = ideal*0 + 0.5
+  let err0 = ideal*0 + 0.5
+  let shift = 0.5
 end
 echo "undecided = $&undecided"
 echo "misstarted = $&misstarted"
-let e = err[0]
+let e = err0[0]
 echo "err1_lsb = $&e"
-let e = err[1]
+let e = err0[1]
 echo "err2_lsb = $&e"
-let e = err[2]
+let e = err0[2]
 echo "err3_lsb = $&e"
-let e = err[3]
+let e = err0[3]
 echo "err4_lsb = $&e"
-let e = err[4]
+let e = err0[4]
 echo "err5_lsb = $&e"
-let e = err[5]
+let e = err0[5]
 echo "err6_lsb = $&e"
-let e = err[6]
+let e = err0[6]
 echo "err7_lsb = $&e"
+if cases gt 1
+  echo "memory_shift_lsb = $&shift"
+end
 .endc
 .end
