@@ -30,12 +30,23 @@ fit: $(PYTHON_DEPS)
 clean:
 	rm -rf build
 
-# shortest block benches at the crossings of the ranges, outside CI; results go to doc/crossings.md
-CROSSINGS := "ss_cold --at temp=85" "ff_hot --at vdd=1.08" "ss_cold --at vdd=1.32" "ff_hot --at temp=-40"
+# shortest block benches at the crossings of the ranges, outside CI; doc/crossings.md is written
+# from their tables. Each crossing is NAME:ARGUMENTS, with + for spaces.
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
+	ff_hot_low:--corner+ff_hot+--at+vdd=1.08 \
+	ss_cold_high:--corner+ss_cold+--at+vdd=1.32 \
+	ff_cold_high:--corner+ff_hot+--at+temp=-40 \
+	ss_rc_fast:--corner+ss_cold_rc_fast \
+	ff_rc_slow:--corner+ff_hot_rc_slow
 CROSSING_BENCHES := clkgen switches ota_swing int1_ac int2_ac int1_step quantizer
 
-crossings: rtl
+crossings: rtl $(PYTHON_DEPS)
+	rm -rf build/crossings build/crossings.status
 	for crossing in $(CROSSINGS); do \
-	  $(SIGNOFF) sim signoff/spandel.toml $(CROSSING_BENCHES) --samples 0 --corner $$crossing \
-	    --out build/crossings/$$(echo $$crossing | tr -c 'a-z0-9_\n' '_') || exit 1; \
+	  name=$${crossing%%:*}; arguments=$$(echo $${crossing#*:} | tr + ' '); \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j $$(nproc) $$arguments \
+	    --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
+	  echo "$$name: exit $$? ($$arguments)" >> build/crossings.status; \
 	done
+	$(PYTHON) benches/crossings_doc.py build/crossings build/crossings.status > doc/crossings.md

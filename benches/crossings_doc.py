@@ -1,0 +1,57 @@
+"""Write doc/crossings.md from the tables of the make crossings runs.
+
+Usage: python3 benches/crossings_doc.py RUNS_FOLDER STATUS_FILE > doc/crossings.md
+STATUS_FILE has one line a crossing, 'NAME: exit CODE (ARGUMENTS)', as make crossings writes it.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+STATUS = re.compile(r"^(?P<name>[a-z0-9_]+): exit (?P<code>\d+) \((?P<arguments>.*)\)$")
+
+
+def read_status(path):
+    entries = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = STATUS.match(line)
+        if not match:
+            raise ValueError(f"{path}: unreadable status line {line!r}")
+        entries.append((match["name"], int(match["code"]), match["arguments"]))
+    if not entries:
+        raise ValueError(f"{path}: no crossing was run")
+    return entries
+
+
+def section(folder, name, code, arguments):
+    table = Path(folder) / name / "spec" / "table.md"
+    if not table.exists():
+        raise FileNotFoundError(f"{table} is missing: the {name} run left no table")
+    rows = table.read_text().strip()
+    if rows.count("\n") < 2:
+        raise ValueError(f"{table} holds no row")
+    verdict = "finished" if code == 0 else f"exited with {code}"
+    return (f"## {name}\n\n`signoff sim benches/crossings.toml ... {arguments}`, {verdict}. "
+            f"Schematic unless a row says otherwise.\n\n{rows}\n")
+
+
+def document(folder, status):
+    parts = ["# Crossings\n",
+             "Written by benches/crossings_doc.py from the tables of `make crossings` "
+             "(build/crossings); do not edit by hand. Each section is one condition, with the "
+             "shortest bench of every block; the thresholds take 2 mismatch samples there.\n"]
+    for name, code, arguments in read_status(status):
+        parts.append(section(folder, name, code, arguments))
+    return "\n".join(parts)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: crossings_doc.py RUNS_FOLDER STATUS_FILE")
+    sys.stdout.write(document(argv[1], argv[2]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
