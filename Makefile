@@ -14,6 +14,7 @@ $(PYTHON_DEPS): requirements.txt
 	touch $@
 
 include mk/logic.mk
+include mk/layout.mk
 
 # whole circuit on transistors at the typical corner, the three DC inputs
 modulator: rtl $(PYTHON_DEPS)
@@ -25,7 +26,7 @@ pytest: $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q tests
 
 fit: $(PYTHON_DEPS)
-	$(PYTHON) model/fit_gains.py model/swing_ss_cold.toml doc/loop_fit.md
+	$(PYTHON) model/fit_gains.py model/swing_worst.toml doc/loop_fit.md
 
 clean:
 	rm -rf build

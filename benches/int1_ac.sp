@@ -47,8 +47,8 @@ xlsnp outp ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
 xlspp outp ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
 xlsnn outn ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
 xlspn outn ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlcp loadtp loadbp cap_cmim w=43.17u l=43.17u
-xlcn loadtn loadbn cap_cmim w=43.17u l=43.17u
+xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
+xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
 xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 

@@ -24,7 +24,7 @@ rvcmi vcmi_s vcmi 500
 xdcm vcm 0 cap_cmim w=20u l=20u
 xdcmi vcmi 0 cap_cmim w=20u l=20u
 
-* full-scale input, dac code four
+* full-scale input against dac code three, the larger of the two steps (8/7 of full scale)
 vinp vinps 0 {vdd}
 rinp vinps vinp 50
 vinn vinns 0 0
@@ -32,7 +32,7 @@ rinn vinns vinn 50
 vd0 d0 0 {vdd}
 vd1 d1 0 {vdd}
 vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
+vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 0
@@ -44,8 +44,8 @@ xlsnp outp ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
 xlspp outp ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
 xlsnn outn ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
 xlspn outn ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlcp loadtp loadbp cap_cmim w=43.17u l=43.17u
-xlcn loadtn loadbn cap_cmim w=43.17u l=43.17u
+xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
+xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
 xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 xlsump loadtp ph2 loadsp 0 sg13_lv_nmos w=8u l=0.13u

@@ -1,13 +1,13 @@
-int1 ota linear output range in its integrator feedback
+ota linear output range of both integrators in their feedback
 
 .include $ROOT/top/int1.spice
 .include $ROOT/top/int2.spice
-* stage 2 measures int2 at its own half bias current
-.param stage=1
 
 vdd vdd 0 {vdd}
 vbias vbias 0 {vdd}
-ibias vbias ibias {10u/stage}
+* int2 runs at its own half bias current
+ibias1 vbias ibias1 10u
+ibias2 vbias ibias2 5u
 ven en 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
@@ -20,9 +20,11 @@ rvcmi vcmi_s vcmi 500
 xdcm vcm 0 cap_cmim w=20u l=20u
 xdcmi vcmi 0 cap_cmim w=20u l=20u
 
-* input at vcm through the source impedance
-rinp vcm vinp 50
-rinn vcm vinn 50
+* inputs at vcm through the source impedance
+rinp1 vcm vinp1 50
+rinn1 vcm vinn1 50
+rinp2 vcm vinp2 50
+rinn2 vcm vinn2 50
 
 * dac code held at four ones
 vd0 d0 0 {vdd}
@@ -33,7 +35,7 @@ vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 0
 
-* switch gates, altered for each network
+* switch gates in the hold network
 vph1 ph1 0 {vdd}
 vph1b ph1b 0 0
 vph1d ph1d 0 {vdd}
@@ -43,61 +45,84 @@ vph2b ph2b 0 {vdd}
 vph2d ph2d 0 0
 vph2db ph2db 0 {vdd}
 
-.if (stage == 1)
-xint vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd 0 int1
-.else
-xint vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd 0 int2
-.endif
+xint1 vinp1 vinn1 outp1 outn1 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias1 en vdd 0 int1
+xint2 vinp2 vinn2 outp2 outn2 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias2 en vdd 0 int2
 
-* next stage: the sampling branch of int2 on each output
-xlsnp outp ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlspp outp ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlsnn outn ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlspn outn ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlcp loadtp loadbp cap_cmim w=43.17u l=43.17u
-xlcn loadtn loadbn cap_cmim w=43.17u l=43.17u
+* int1 load: the sampling branch of int2
+xlsnp outp1 ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlspp outp1 ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlsnn outn1 ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlspn outn1 ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
+xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
 xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 
-* dc feedback around the ota with a differential offset, so the sweep walks the output across its range
+* dc feedback around each ota with a differential offset, so that the sweep walks the outputs across their range
 vofs offset 0 0
-bsump shiftp 0 v = v(outp) - v(vcm) + v(vcmi) - v(offset)/2
-bsumn shiftn 0 v = v(outn) - v(vcm) + v(vcmi) + v(offset)/2
-lsump shiftp xint.sump 1e6
-lsumn shiftn xint.sumn 1e6
-bcmc shiftc 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(ibias)
-lcmc shiftc xint.xota.cmc 1e6
+bsump1 shiftp1 0 v = v(outp1) - v(vcm) + v(vcmi) - v(offset)/2
+bsumn1 shiftn1 0 v = v(outn1) - v(vcm) + v(vcmi) + v(offset)/2
+lsump1 shiftp1 xint1.sump 1e6
+lsumn1 shiftn1 xint1.sumn 1e6
+bcmc1 shiftc1 0 v = (v(outp1) + v(outn1))/2 - v(vcm) + v(ibias1)
+lcmc1 shiftc1 xint1.xota.cmc 1e6
+bsump2 shiftp2 0 v = v(outp2) - v(vcm) + v(vcmi) - v(offset)/2
+bsumn2 shiftn2 0 v = v(outn2) - v(vcm) + v(vcmi) + v(offset)/2
+lsump2 shiftp2 xint2.sump 1e6
+lsumn2 shiftn2 xint2.sumn 1e6
+bcmc2 shiftc2 0 v = (v(outp2) + v(outn2))/2 - v(vcm) + v(ibias2)
+lcmc2 shiftc2 xint2.xota.cmc 1e6
+
+.nodeset v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
 
 .control
 set num_threads=1
 * floating plates need a dc path
 option rshunt=1e10
-dc vofs -1 1 0.005
-let out = v(outp) - v(outn)
-let in = v(xint.sumn) - v(xint.sump)
-let gain_db = db(deriv(out)/deriv(in))
+* the sweep starts at mid-range, where the operating point is found, and walks each way
+dc vofs 0 1.2 0.005
+set upper = $curplot
+dc vofs 0 -1.2 -0.005
+set lower = $curplot
 
-let offset_lo = 1e3
-let offset_hi = 1e3
-meas dc offset_lo when gain_db=50 rise=1
-meas dc offset_hi when gain_db=50 fall=last
-if offset_lo > 1
-  echo "error: the gain never reaches 50 dB"
-  quit 1
+foreach stage 1 2
+  set first = 1
+  foreach sweep $upper $lower
+    setplot $sweep
+    if $stage = 1
+      let out = v(outp1) - v(outn1)
+      let in = v(xint1.sumn) - v(xint1.sump)
+    else
+      let out = v(outp2) - v(outn2)
+      let in = v(xint2.sumn) - v(xint2.sump)
+    end
+    * abs, since far outside the range the slope can change sign
+    let gain_db = db(abs(deriv(out))/abs(deriv(in)) + 1e-12)
+    let edge = 1e3
+    meas dc edge when gain_db=50 fall=1
+    if edge > 1e2
+      echo "error: stage $stage: the gain does not fall below 50 dB within the sweep"
+      quit 1
+    end
+    meas dc mid find gain_db at=0
+    if mid < 50
+      echo "error: stage $stage: the gain is below 50 dB at mid-range"
+      quit 1
+    end
+    meas dc limit find out at=edge
+    if $first = 1
+      set limit_upper = "$&limit"
+      set mid_gain = "$&mid"
+    else
+      set limit_lower = "$&limit"
+    end
+    set first = 0
+  end
+  let window = min(abs($limit_upper), abs($limit_lower))
+  echo "swing{$stage}_lo_v = $limit_lower"
+  echo "swing{$stage}_hi_v = $limit_upper"
+  echo "swing{$stage}_v = $&window"
+  echo "gain{$stage}_mid_db = $mid_gain"
 end
-if offset_hi > 1
-  echo "error: the gain does not fall below 50 dB at the top of the range"
-  quit 1
-end
-if offset_hi < offset_lo
-  echo "error: the 50 dB range is empty"
-  quit 1
-end
-meas dc swing_lo_v find out at=offset_lo
-meas dc swing_hi_v find out at=offset_hi
-meas dc gain_mid_db find gain_db at=0
-echo "swing_lo_v = $&swing_lo_v"
-echo "swing_hi_v = $&swing_hi_v"
-echo "gain_mid_db = $&gain_mid_db"
 .endc
 .end

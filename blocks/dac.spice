@@ -30,9 +30,9 @@ xp4 bn ph2db bn_x vdd sg13_lv_pmos w=1u l=0.13u
 xn3 bn_y dd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xn4 bn ph2d bn_y vss sg13_lv_nmos w=0.5u l=0.13u
 
-* pair short: 100 fF in series settles in a few ns even at mid-rail
-xs1 bp ph1d bn vss sg13_lv_nmos w=1u l=0.13u
-xs2 bp ph1db bn vdd sg13_lv_pmos w=2u l=0.13u
+* pair short, twice the first cut: 1/2 um took 117 ns to 14 bits at mid-rail at ss_cold
+xs1 bp ph1d bn vss sg13_lv_nmos w=2u l=0.13u
+xs2 bp ph1db bn vdd sg13_lv_pmos w=4u l=0.13u
 
 * unit capacitors, top plate on the summing side
 xcp topp bp cap_cmim w=11.5u l=11.5u

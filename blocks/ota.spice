@@ -3,45 +3,54 @@
 .subckt ota inp inn outp outn vcm ph1 ph1b ph2 ph2b ibias en vdd vss
 
 * input pair and tail
-* same density as the output sources, low saturation voltage for 0.25 V at ss_cold
-xmtail src vbp vdd vdd sg13_lv_pmos w=144u l=1u ng=16
-* bulk on source to keep vsg low at vcmi, weak inversion for gm
-xminp foldn inp src src sg13_lv_pmos w=48u l=0.3u ng=4
-xminn foldp inn src src sg13_lv_pmos w=48u l=0.3u ng=4
+* pmos mirrors at 1.5 times the density of the first cut, which cuts their power-down leakage by a third
+xmtail src vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12
+* 0.5 um keeps the pair's drain conductance off the folding node
+xminp foldn inp src src sg13_lv_pmos w=80u l=0.5u ng=8
+xminn foldp inn src src sg13_lv_pmos w=80u l=0.5u ng=8
 
-* folding sinks, 50 uA on vbn and 20 uA on the cmfb gate
-* 2 um long because lv nmos lose their output resistance near saturation
-xmsinkp foldp ibias vss vss sg13_lv_nmos w=50u l=2u ng=5
-xmsinkn foldn ibias vss vss sg13_lv_nmos w=50u l=2u ng=5
-xmcmp foldp cmc vss vss sg13_lv_nmos w=20u l=2u ng=2
-xmcmn foldn cmc vss vss sg13_lv_nmos w=20u l=2u ng=2
+* folding sinks, about 58 uA on vbn and 15 uA on the cmfb gate
+* 4 um for the output resistance that sets the gain at 85 C
+xmsinkp foldp ibias vss vss sg13_lv_nmos w=120u l=4u ng=12
+xmsinkn foldn ibias vss vss sg13_lv_nmos w=120u l=4u ng=12
+* short and narrow, since their gate area loads the cmfb sense capacitors
+xmcmp foldp cmc vss vss sg13_lv_nmos w=16u l=2u ng=2
+xmcmn foldn cmc vss vss sg13_lv_nmos w=16u l=2u ng=2
 
-* cascodes, nmos at 1 um for gain, pmos short for the pole
+* cascodes, nmos at 1 um to keep the folding pole above the hold-phase crossover, pmos short for the pole
 xmcasnp outp vcasn foldp vss sg13_lv_nmos w=40u l=1u ng=4
 xmcasnn outn vcasn foldn vss sg13_lv_nmos w=40u l=1u ng=4
-xmcaspp outp vcasp topp vdd sg13_lv_pmos w=40u l=0.3u ng=4
-xmcaspn outn vcasp topn vdd sg13_lv_pmos w=40u l=0.3u ng=4
+xmcaspp outp vcasp topp vdd sg13_lv_pmos w=60u l=0.3u ng=6
+xmcaspn outn vcasp topn vdd sg13_lv_pmos w=60u l=0.3u ng=6
 
-* output current sources at 25 uA, same density as the tail
-xmtopp topp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
-xmtopn topn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+* output current sources at 25 uA, at the tail density
+xmtopp topp vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=3
+xmtopn topn vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=3
 
-* bias from the ibias current
-* diode at the sink density, 10 uA for ota1 and 5 uA for ota2
-xmdiode ibias ibias vss vss sg13_lv_nmos w=10u l=2u
-* half the diode current into the pmos diode, long to hold off vdd in power-down
-xmbpn vbp ibias vss vss sg13_lv_nmos w=5u l=2u
-xmbpp vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u
-* narrow long diodes set the cascode gates one saturation voltage past the cascodes
-xmcns vcasn vbp vdd vdd sg13_lv_pmos w=8u l=1u
-xmcnd vcasn vcasn vss vss sg13_lv_nmos w=0.5u l=1u
-xmcps vcasp ibias vss vss sg13_lv_nmos w=5u l=2u
-xmcpd vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=1u
+* bias from the ibias current, 10 uA for ota1 and 5 uA for ota2
+xmdiode ibias ibias vss vss sg13_lv_nmos w=20u l=4u ng=2
+xmbpn vbp ibias foot vss sg13_lv_nmos w=10u l=4u
+xmbpp vbp vbp vdd vdd sg13_lv_pmos w=5.3u l=1u
+
+* nmos cascode bias from a replica of the sinks
+* the replica sink could carry 7 uA but gets about 5 uA, so it sits at the knee of its own curve and
+* the folding node follows the sinks' saturation voltage over process and temperature
+xmcns vcasn vbp vdd vdd sg13_lv_pmos w=5.3u l=1u
+* denser than the cascodes by the folding node's margin, about 45 mV over the sinks' saturation
+xmrc vcasn vcasn rep vss sg13_lv_nmos w=1.5u l=1u
+xmrs rep ibias vss vss sg13_lv_nmos w=14u l=4u
+
+* pmos cascode bias, the narrow diode sets the output sources 50 mV past saturation
+xmcps vcasp ibias foot vss sg13_lv_nmos w=10u l=4u
+xmcpd vcasp vcasp vdd vdd sg13_lv_pmos w=1.25u l=1u
 
 * power-down
-* long nmos because it holds off vdd with en low
 xmenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.5u
+* 0.13 um leaks least of the lv nmos lengths with vdd across it
+xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+* footer under the two mirrors whose drains power-down parks at vdd, so that their gates end up below
+* their sources; its 4 mV at 10 uA is part of the pmos mirror ratio
+xmfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u
 xmoffbn ibias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmoffcn vcasn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmoffcm cmc enb vss vss sg13_lv_nmos w=0.3u l=1u
@@ -70,22 +79,9 @@ xmsn2p charn ph2b vcm vdd sg13_lv_pmos w=1u l=0.13u
 xmsp2c sharep ph2 ibias vss sg13_lv_nmos w=0.5u l=0.13u
 xmsn2c sharen ph2 ibias vss sg13_lv_nmos w=0.5u l=0.13u
 
-* wire loads
-xwsrc src vss cparasitic c=5f
-xwfoldp foldp vss cparasitic c=5f
-xwfoldn foldn vss cparasitic c=5f
-xwtopp topp vss cparasitic c=3f
-xwtopn topn vss cparasitic c=3f
-xwoutp outp vss cparasitic c=10f
-xwoutn outn vss cparasitic c=10f
-xwcmc cmc vss cparasitic c=5f
-xwvbn ibias vss cparasitic c=5f
-xwvbp vbp vss cparasitic c=5f
-xwcasn vcasn vss cparasitic c=5f
-xwcasp vcasp vss cparasitic c=5f
-xwenb enb vss cparasitic c=2f
-xwsharep sharep vss cparasitic c=2f
-xwsharen sharen vss cparasitic c=2f
-xwcharp charp vss cparasitic c=3f
-xwcharn charn vss cparasitic c=3f
+* output load, 300 fF a side
+* holds the crossover of the hold network, where the integrator drives almost no load, below the folding pole
+xcop outp vss cap_cmim w=14u l=14u
+xcon outn vss cap_cmim w=14u l=14u
+
 .ends ota

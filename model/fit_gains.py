@@ -1,6 +1,6 @@
-"""Ideal-loop fit of the integrator gains and the ladder LSB to the OTA swings measured at ss_cold.
+"""Ideal-loop fit of the integrator gains and the ladder LSB to the worst OTA swings.
 
-Writes doc/loop_fit.md. Usage: python3 model/fit_gains.py model/swing_ss_cold.toml doc/loop_fit.md
+Writes doc/loop_fit.md. Usage: python3 model/fit_gains.py model/swing_worst.toml doc/loop_fit.md
 """
 
 import sys
@@ -74,12 +74,13 @@ The loop keeps the noise transfer (1 - z^-1)^2 of two delaying integrators with 
 With Cs1 = 7 Cu, the LSB vdd/n gives kq = 2n/7, so Cf2 = n Cu gives kq b2 = 2 and Cs2 = Cf1/2 gives
 kq c2 a1 = 1. The fit takes the finest LSB in the 80 to 100 mV range at 1.2 V whose divider is even,
 so that vcmi = vdd/4 stays a ladder tap, and then the smallest even Cf1 that keeps y1 inside the
-OTA1 window. Both windows are the swings measured at ss_cold less 50 mV on each output.
+OTA1 window. Both windows are the worst swings over the corners and their crossings of
+temperature and supply, less 50 mV on each output.
 
 | input | value |
 |---|---|
-| OTA1 linear swing at ss_cold (differential) | {swing1[0]:+.3f} to {swing1[1]:+.3f} V |
-| OTA2 linear swing at ss_cold (differential) | {swing2[0]:+.3f} to {swing2[1]:+.3f} V |
+| OTA1 linear swing, worst case (differential) | {swing1[0]:+.3f} to {swing1[1]:+.3f} V |
+| OTA2 linear swing, worst case (differential) | {swing2[0]:+.3f} to {swing2[1]:+.3f} V |
 | OTA1 window after margins | +-{r['window1']:.3f} V |
 | OTA2 window after margins | +-{r['window2']:.3f} V |
 | supply for the fit | {VDD_LOW} V |

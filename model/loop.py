@@ -12,8 +12,8 @@ LEVELS = 7
 class Loop:
     vdd: float = 1.2
     cs1: float = 7.0
-    cf1: float = 28.0
-    cs2: float = 14.0
+    cf1: float = 36.0
+    cs2: float = 18.0
     cf2: float = 14.0
     lsb_divider: float = 14.0
     cu: float = 200e-15

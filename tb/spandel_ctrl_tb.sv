@@ -3,6 +3,7 @@
 module spandel_ctrl_tb;
 
   localparam real Period = 355.11;
+  localparam int CoreEdges = 2;
   localparam int ReleaseEdges = 3;
   localparam int ValidEdges = 5;
 
@@ -81,7 +82,8 @@ module spandel_ctrl_tb;
       model_ptr = edges <= ReleaseEdges ? 3'd0 : 3'((model_ptr + model_code) % 7);
     end
 
-  always @(negedge clk_logic) if (en) model_code = 3'(ones(therm));
+  // the core, and with it code, is released by the synchroniser at edge CoreEdges
+  always @(negedge clk_logic) if (en && edges >= CoreEdges) model_code = 3'(ones(therm));
 
   // comparison
   task automatic expect_equal(string name, logic [31:0] got, logic [31:0] want);

@@ -1,4 +1,4 @@
-* first integrator: cs1 = 7 cu and cf1 = 28 cu a side, dac1 on the sampling top plates
+* first integrator: cs1 = 7 cu and cf1 = 36 cu a side, dac1 on the sampling top plates
 
 .subckt int1 vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd vss
 
@@ -9,9 +9,9 @@ xmsipb botp ph1db vinp vdd sg13_lv_pmos w=28u l=0.13u ng=4
 xmsin botn ph1d vinn vss sg13_lv_nmos w=14u l=0.13u ng=2
 xmsinb botn ph1db vinn vdd sg13_lv_pmos w=28u l=0.13u ng=4
 
-* bottom plates shorted in ph2, same gate as the input pair
-xmshort botp ph2d botn vss sg13_lv_nmos w=14u l=0.13u ng=2
-xmshortb botp ph2db botn vdd sg13_lv_pmos w=28u l=0.13u ng=4
+* bottom plates shorted in ph2; 14/28 um took 96 ns to 14 bits at ss_cold
+xmshort botp ph2d botn vss sg13_lv_nmos w=20u l=0.13u ng=2
+xmshortb botp ph2db botn vdd sg13_lv_pmos w=40u l=0.13u ng=4
 
 * top plates on vcmi in ph1, on the summing nodes in ph2
 * nmos only, since the plates sit near vdd/4
@@ -21,11 +21,11 @@ xmsump topp ph2 sump vss sg13_lv_nmos w=8u l=0.13u
 xmsumn topn ph2 sumn vss sg13_lv_nmos w=8u l=0.13u
 
 * sampling and feedback capacitors
-* single plates sized to the area and edge of 7 and 28 units
+* single plates sized to the area and edge of 7 and 36 units
 xcsp topp botp cap_cmim w=30.51u l=30.51u
 xcsn topn botn cap_cmim w=30.51u l=30.51u
-xcfp sump outp cap_cmim w=61.08u l=61.08u
-xcfn sumn outn cap_cmim w=61.08u l=61.08u
+xcfp sump outp cap_cmim w=69.27u l=69.27u
+xcfn sumn outn cap_cmim w=69.27u l=69.27u
 
 xdac d0 d1 d2 d3 d4 d5 d6 ph1d ph1db ph2d ph2db topp topn vdd vss dac
 

@@ -1,4 +1,4 @@
-* second integrator: cs2 = 14 cu and cf2 = 14 cu a side, dac2 on the sampling top plates
+* second integrator: cs2 = 18 cu and cf2 = 14 cu a side, dac2 on the sampling top plates
 
 .subckt int2 vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd vss
 
@@ -9,9 +9,9 @@ xmsipb botp ph1db vinp vdd sg13_lv_pmos w=28u l=0.13u ng=4
 xmsin botn ph1d vinn vss sg13_lv_nmos w=14u l=0.13u ng=2
 xmsinb botn ph1db vinn vdd sg13_lv_pmos w=28u l=0.13u ng=4
 
-* bottom plates shorted in ph2, same gate as the input pair
-xmshort botp ph2d botn vss sg13_lv_nmos w=14u l=0.13u ng=2
-xmshortb botp ph2db botn vdd sg13_lv_pmos w=28u l=0.13u ng=4
+* bottom plates shorted in ph2, twice int1's gate for the larger cs2
+xmshort botp ph2d botn vss sg13_lv_nmos w=28u l=0.13u ng=4
+xmshortb botp ph2db botn vdd sg13_lv_pmos w=56u l=0.13u ng=8
 
 * top plates on vcmi in ph1, on the summing nodes in ph2
 * nmos only, since the plates sit near vdd/4
@@ -21,9 +21,9 @@ xmsump topp ph2 sump vss sg13_lv_nmos w=8u l=0.13u
 xmsumn topn ph2 sumn vss sg13_lv_nmos w=8u l=0.13u
 
 * sampling and feedback capacitors
-* single plates sized to the area and edge of 14 and 14 units
-xcsp topp botp cap_cmim w=43.17u l=43.17u
-xcsn topn botn cap_cmim w=43.17u l=43.17u
+* single plates sized to the area and edge of 18 and 14 units
+xcsp topp botp cap_cmim w=48.96u l=48.96u
+xcsn topn botn cap_cmim w=48.96u l=48.96u
 xcfp sump outp cap_cmim w=43.17u l=43.17u
 xcfn sumn outn cap_cmim w=43.17u l=43.17u
 

@@ -70,7 +70,7 @@ configuration in signoff/ and prints signoff/pending; the whole run took 66 to 6
 |---|---|
 | `make rtl` | synthesises rtl/spandel_ctrl.sv onto the kit's cells (SPICE netlist) and builds the Icarus image for d_cosim |
 | `make modulator` | whole circuit at typical, dcin -0.5, 0.05 and 0.5 FS |
-| `make fit` | re-runs the ideal-loop fit from model/swing_ss_cold.toml into doc/loop_fit.md |
+| `make fit` | re-runs the ideal-loop fit from model/swing_worst.toml into doc/loop_fit.md |
 | `make logic-test` | logic testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic |
 | `make crossings` | the shortest benches at the corner crossings outside CI |

@@ -1,29 +1,30 @@
 # Loop gain fit
 
-This file is written by model/fit_gains.py from the ota_swing bench at ss_cold on the schematic (stage 1 and stage 2); edit the inputs, not this file.
+This file is written by model/fit_gains.py from the ota_swing bench on the schematic, worst of the corners and crossings (ss, 85 C, 1.08 V); edit the inputs, not this file.
 
 The loop keeps the noise transfer (1 - z^-1)^2 of two delaying integrators with a quantizer gain kq.
 With Cs1 = 7 Cu, the LSB vdd/n gives kq = 2n/7, so Cf2 = n Cu gives kq b2 = 2 and Cs2 = Cf1/2 gives
 kq c2 a1 = 1. The fit takes the finest LSB in the 80 to 100 mV range at 1.2 V whose divider is even,
 so that vcmi = vdd/4 stays a ladder tap, and then the smallest even Cf1 that keeps y1 inside the
-OTA1 window. Both windows are the swings measured at ss_cold less 50 mV on each output.
+OTA1 window. Both windows are the worst swings over the corners and their crossings of
+temperature and supply, less 50 mV on each output.
 
 | input | value |
 |---|---|
-| OTA1 linear swing at ss_cold (differential) | -0.470 to +0.470 V |
-| OTA2 linear swing at ss_cold (differential) | -0.580 to +0.580 V |
-| OTA1 window after margins | +-0.370 V |
-| OTA2 window after margins | +-0.480 V |
+| OTA1 linear swing, worst case (differential) | -0.379 to +0.379 V |
+| OTA2 linear swing, worst case (differential) | -0.478 to +0.478 V |
+| OTA1 window after margins | +-0.279 V |
+| OTA2 window after margins | +-0.378 V |
 | supply for the fit | 1.08 V |
 
 | result | value |
 |---|---|
 | LSB | vdd/14 (85.7 mV at 1.2 V, 77.1 mV at 1.08 V) |
-| Cs1, Cf1 | 7 Cu, 28 Cu |
-| Cs2, Cf2 | 14 Cu, 14 Cu |
+| Cs1, Cf1 | 7 Cu, 36 Cu |
+| Cs2, Cf2 | 18 Cu, 14 Cu |
 | DAC units | 7 x Cu on each integrator |
-| y1 peak (ideal loop, 1.08 V) | 0.347 V of +-0.370 V |
-| y2 peak (ideal loop, 1.08 V) | 0.250 V of +-0.480 V |
+| y1 peak (ideal loop, 1.08 V) | 0.270 V of +-0.279 V |
+| y2 peak (ideal loop, 1.08 V) | 0.250 V of +-0.378 V |
 | thresholds | +-0.231 V at 1.08 V |
 
 The peaks are taken over a -6 dBFS sine and the DC inputs -0.5, 0.05 and 0.5 FS, after 64 cycles.
