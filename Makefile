@@ -17,7 +17,7 @@ include mk/logic.mk
 include mk/layout.mk
 
 # whole circuit on transistors at the typical corner, the three DC inputs
-modulator: rtl $(PYTHON_DEPS)
+modulator: rtl layout $(PYTHON_DEPS)
 	$(SIGNOFF) sim signoff/spandel.toml dc --corner tt
 
 test: rtl pytest
@@ -42,7 +42,7 @@ CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	ff_rc_slow:--corner+ff_hot_rc_slow
 CROSSING_BENCHES := clkgen switches ota_swing int1_ac int2_ac int1_step quantizer
 
-crossings: rtl $(PYTHON_DEPS)
+crossings: rtl layout $(PYTHON_DEPS)
 	rm -rf build/crossings build/crossings.status
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; arguments=$$(echo $${crossing#*:} | tr + ' '); \

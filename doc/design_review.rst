@@ -115,4 +115,93 @@ datasheet.
      - serious
      - Once the OTA is drawn, int1_ac and int1_step run on its extracted netlist at all three
        corners and the first integrator's rows are judged there.
-     - not built yet: the OTA layout is listed in signoff/pending
+     - the OTA is drawn (layout/ota.tcl, signoff/ota.toml); int1_ac, int2_ac, int1_step and
+       the whole-circuit benches simulate its extracted netlist
+
+Review of the first landed circuit
+==================================
+
+The whole modulator as it first landed was reviewed against its netlists, benches and scripts,
+with its short benches re-run at the corners and the crossings of the ranges. Its findings D1 to
+D11 have the same standing as R1 to R14. A row marked open is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - OTA1's 50 dB range falls to +-0.181 V differential at ss, 85 C, 1.08 V, against the
+       +-0.470 V at ss_cold that the gain fit used.
+     - serious
+     - 4 um folding sinks, a replica-biased NMOS cascode that tracks the sinks, the output
+       common mode re-centred on VCM, and the gain fit redone at the worst of the corners and
+       crossings: Cf1 = 36 Cu, Cs2 = 18 Cu (doc/failures/ota-output-range-hot.md,
+       doc/loop_fit.md). Worst range now +-0.379 V, y1 peak 0.270 V in a +-0.279 V window.
+     - ota_swing at every corner and crossing (schematic); rows ota1_gain and the
+       ota1_*_crossings rows on the extracted OTA. A row holding the ota_swing window against
+       the y1 peak is not written yet.
+   * - D2
+     - The sndr figures come from a model without finite gain, settling or OTA noise, and
+       model_match compares against an ideal loop.
+     - serious
+     - Open: the model's full error set is the next piece of work.
+     - sndr, sndr_stretch, model_match (model_error_set in signoff/pending)
+   * - D3
+     - Power-down is 1.46 uA at ff_hot; the recorded cause (leakage whatever the length) was
+       wrong.
+     - serious
+     - The OTA's bias mirrors sit on a footer switched by en (27.8 nA an OTA, from 151.5 nA,
+       doc/failures/ota-power-down-leakage.md); the bias block and the logic's supply are being
+       reworked. Open until the pd bench confirms it.
+     - pd_current at ff_hot (in signoff/pending)
+   * - D4
+     - The whole-circuit run stops with 'timestep too small' at ff, -40 C, 1.32 V, dcin -0.3 FS,
+       and at tt with a 45/55 clock of 2 ns edges through 1 kOhm.
+     - serious
+     - Open: the rejecting element is being looked for.
+     - both cases in make crossings (dc_timestep_stop in signoff/pending)
+   * - D5
+     - make test stopped on a fresh machine with no pytest.
+     - moderate
+     - requirements.txt, installed by make before the benches and tests.
+     - .ci/run in a clean clone with an empty HOME
+   * - D6
+     - int1_step used the 6/7 FS step.
+     - moderate
+     - DAC code 3 against the full-scale input, the 8/7 FS step.
+     - row int1_settle and int1_settle_crossings
+   * - D7
+     - The 14-bit, 100 ns switch rule was checked on int1's input switches only.
+     - moderate
+     - benches/switches.sp runs both integrators, a third OTA's CMFB and the DAC units under
+       the real phases, and benches/switch_settle.py measures the voltage across each closed
+       switch. The DAC pair gates (2/4 um) and the bottom-plate shorts (20/40 and 28/56 um)
+       were widened. int2's short (114 ns) and the CMFB charge capacitors (148 ns, a tail of the
+       bias node, not the switch) still miss at ss_cold.
+     - rows switch_settle and switch_settle_crossings (open, in signoff/pending)
+   * - D8
+     - No dc run raises en just after a falling clk edge.
+     - minor
+     - Open: the dc bench's en phases are unchanged in this revision.
+     - wake, wake_stretch
+   * - D9
+     - The quantizer bench could not show a memory of the previous y2.
+     - minor
+     - The bench runs the search again with the previous cycle's input 2 LSB above and below
+       each trip point and prints the largest move (0.002 LSB at tt, schematic).
+     - row threshold_memory (project row, max 0.05 LSB)
+   * - D10
+     - One dc run costs 1107 to 1218 CPU s; ngspice forces trtol to 1 with d_cosim.
+     - moderate
+     - Open: set xtrtol=3 is not yet in the dc run.
+     - doc/cpu.md (cpu_budget in signoff/pending)
+   * - D11
+     - README's figures did not name their run, and its table lacked rows.
+     - minor
+     - README names the run of each figure and lists every row.
+     - README against the last signoff run

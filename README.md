@@ -9,8 +9,10 @@ Table 1): two delaying integrators whose gains are whole multiples of one 200 fF
 seven comparators on a resistor ladder, and a thermometer DAC of seven unit capacitor pairs into
 each integrator. The 1 to 4 V integrator window of that 5 V design does not exist at 1.2 V, so an
 rppd ladder places the seven thresholds inside the second integrator's measured output swing and
-the integrator gains are re-fitted to the swings that the OTA benches measure at the slow, cold
-corner (doc/loop_fit.md). DAC1 is driven through data-weighted averaging.
+the integrator gains are re-fitted to the narrowest swing that the OTA benches measure over the
+corners and the crossings of the supply and temperature ranges (doc/loop_fit.md). DAC1 is driven
+through data-weighted averaging. The first integrator's OTA with its CMFB is drawn in Magic
+(layout/ota.tcl, doc/layout.md), and every bench that holds an OTA simulates its extracted netlist.
 
 ```
  vinp,vinn -->[ int1 ]--y1-->[ int2 ]--y2-->[ quantizer: ladder + 7 comparators ]--therm[6:0]--+
@@ -23,47 +25,55 @@ corner (doc/loop_fit.md). DAC1 is driven through data-weighted averaging.
 
 ## Results
 
-| row | limit | tt | ss_cold | ff_hot | source |
+The figures below come from the CI run of `signoff run signoff/spandel.toml` on commit d8f0231 in a
+clean clone (int1_ac, int2_ac, int1_step, quantizer, model) and from `signoff sim` runs of the same
+commit (the crossing rows, clkgen, pd). "Extracted" is the OTA's extracted netlist (C only) inside
+the schematic of the rest; "schematic" is the transistor netlist with estimated wire loads; "model"
+is the loop model of model/loop.py fed by block simulations. The whole-circuit rows (function_tt,
+dc_error, wake, model_match, dwa) and power on this revision had not finished when this was
+written; the figures of the previous revision (schematic OTA, Cf1 = 28 Cu) were 0.134 %FS at tt,
+1.88 us, 0.21 %FS and 0.50 mW.
+
+| row | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| sndr (model, 10 draws, -6 dBFS) | >= 78 dB | 84.04 | 84.23 | 83.97 | model on the DAC units and thresholds simulated for each draw |
-| thr1 to thr7 (30 draws, mean +- 3 sigma) | within +-0.25 LSB | 0.090 | 0.075 | 0.113 | schematic, quantizer |
-| ota1_gain | >= 50 dB | 52.8 | 53.6 | 52.6 | schematic, int1_ac |
-| ota1_pm | >= 60 deg | 92.2 | 95.3 | 90.3 | schematic, int1_ac (worse of ph1 and ph2 networks) |
-| ota1_cm_pm | >= 45 deg | 96.4 | 99.3 | 95.3 | schematic, int1_ac |
-| ota2_pm | >= 60 deg | 73.5 | 63.7 | 75.3 | schematic, int2_ac |
-| ota2_cm_pm | >= 45 deg | 86.7 | 96.5 | 86.8 | schematic, int2_ac |
-| int1_settle | <= 150 ns | 70.3 | 79.6 | 61.9 | schematic, int1_step |
-| function_tt, dc_error | <= 1 %FS | 0.134 | 0.097 | 0.158 | schematic, dc, worst of dcin -0.5, 0.05, 0.5 |
-| wake (stretch 2 us) | <= 5 us | 1.88 | 1.88 | 1.88 | schematic, dc, worst of the three en phases |
-| model_match | <= 0.5 %FS | 0.182 | 0.146 | 0.207 | ideal loop model against the schematic, dc |
-| dwa (this design's own row) | 0 cycles | 0 | 0 | 0 | schematic, dc: DAC1 inputs against the reference rotation |
-| power | <= 0.9 mW | 0.50 mW | | | schematic, power (logic as standard cells) |
-| pd_current | <= 1 uA | | | 1.46 uA (not met) | schematic, pd (logic as standard cells) |
+| sndr (10 draws, -6 dBFS) | >= 78 dB | 84.03 | 84.13 | 83.98 | model, CI run |
+| sndr_stretch | >= 84 dB | met | met | missed (83.98) | model, CI run |
+| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.088 | 0.073 | 0.111 | schematic, quantizer, CI run |
+| quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic, quantizer, CI run |
+| threshold_memory (own row) | <= 0.05 LSB | 0.002 | | | schematic, quantizer with prior 2 LSB, signoff sim |
+| ota1_gain | >= 50 dB | 54.67 | 55.40 | 54.44 | extracted, int1_ac, CI run |
+| ota1_pm | >= 60 deg | 87.6 | 80.1 | 85.2 | extracted, int1_ac (worse of ph1 and ph2 networks), CI run |
+| ota1_cm_pm | >= 45 deg | 95.7 | 96.3 | 95.0 | extracted, int1_ac, CI run |
+| ota2_pm | >= 60 deg | 71.7 | 65.2 | 69.9 | extracted, int2_ac, CI run |
+| ota2_cm_pm | >= 45 deg | 90.7 | 91.8 | 92.6 | extracted, int2_ac, CI run |
+| int1_settle (8/7 FS step) | <= 150 ns | 67.0 | 75.0 | 62.6 | extracted, int1_step, CI run |
+| OTA rows at the 12 crossings (own rows) | as above | worst: gain 52.34 dB, pm 80.1, cm pm 86.3, ota2 pm 65.2, settle 85.3 ns | | | extracted, signoff sim of d8f0231 |
+| ota_alone_gain (signoff/ota.toml) | >= 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone, ota_open |
+| nonoverlap, nonoverlap_12 (and crossings) | 3 to 12 ns | met | met | met | schematic, clkgen, signoff sim |
+| phase_delay_crossings (own row) | 1 to 4 ns | | 4.14 at 85 C, 1.08 V (not met) | | schematic, clkgen, signoff sim |
+| switch_settle (own row) | <= 100 ns | | 148 (not met) | | schematic, switches, signoff sim before the OTA change |
+| pd_current | <= 1 uA | | | run stops (not met) | schematic, pd, signoff sim of d8f0231 |
+| logic_bench, logic_reset, flow rows | 0 failures, 0 unknown, 0 violations, slack >= 0 | | | | Icarus and OpenROAD: not finished in the CI run when this was written |
 
-The figures come from `signoff run signoff/spandel.toml` in clean clones of this tree: the
-thresholds and int1_ac from the run after their convergence fixes
-(doc/failures/int1-ac-operating-point.md, doc/failures/quantizer-bench-timestep.md), the rest from
-the run before, whose circuits were the same. The stretch
-rows: 84 dB SNDR is met at tt and ss_cold and missed at ff_hot (83.97 dB), and wake within 2 us is
-met everywhere.
-
-Every figure names its source: "schematic" is the transistor netlist with estimated wire loads,
-"model" is the Python loop model of model/loop.py fed by block simulations. Nothing is drawn or
-extracted yet. Rows that are not met, and every part of the specification that is not built yet,
-are listed in signoff/pending, which CI prints.
+The OTA's drawing passes DRC (kit deck, zero errors) and LVS (43 devices, 13 ports), with
+1209 fF of extracted wiring capacitance on 37,951 um2 (`signoff run signoff/ota.toml`, SIGNOFF
+PASS in the CI run). Rows that are not met, and every part of the specification that is not built
+yet, are listed in signoff/pending, which CI prints.
 
 ## Using it
 
 The project needs the `signoff` command (installed on the design machines), ngspice 45 with the
-IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, and Python 3 with numpy,
-scipy and pytest. On a fresh machine:
+IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Magic, Netgen and
+KLayout, and Python 3. The Python packages (requirements.txt) are installed by make itself. On a
+fresh machine:
 
     make          # builds the logic and runs the whole circuit at typical, three DC inputs
-    make test     # what CI runs: build, then the pytest suite
+    make test     # what CI runs: Python packages, logic, layout, then the pytest suite
 
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending; the whole run took 66 to 68 minutes on 8 cores
-(about 380 CPU minutes, doc/cpu.md). Only a last line of SIGNOFF PASS from
+configuration in signoff/ and prints signoff/pending; the previous revision's run took 66 to 68
+minutes on 8 cores (about 380 CPU minutes, doc/cpu.md), and this one's is longer, with the
+extracted OTA, the crossing rows and the switch bench. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | target | what it does |
@@ -73,7 +83,8 @@ configuration in signoff/ and prints signoff/pending; the whole run took 66 to 6
 | `make fit` | re-runs the ideal-loop fit from model/swing_worst.toml into doc/loop_fit.md |
 | `make logic-test` | logic testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic |
-| `make crossings` | the shortest benches at the corner crossings outside CI |
+| `make layout` | draws the OTA with its CMFB (build/layout/ota.gds) from layout/ota.tcl and the OTA's schematic |
+| `make crossings` | the shortest bench of each block at six crossings of the ranges, outside CI, written to doc/crossings.md |
 
 ## Files
 
@@ -85,6 +96,7 @@ configuration in signoff/ and prints signoff/pending; the whole run took 66 to 6
 | benches/ | ngspice decks and the scripts of the command benches |
 | model/ | the loop model and the gain fit |
 | flow/ | the OpenROAD flow settings of the logic |
+| layout/ | the Magic Tcl script of the drawn OTA |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults) |
 | doc/ | datasheet, design review, loop fit, CPU record, design failures |

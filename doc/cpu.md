@@ -50,3 +50,12 @@ phase edges, and neither the KLU solver nor a looser truncation tolerance reduce
 mend must come from fewer devices switching at each edge or fewer time points, never from fewer
 cycles or rows; it is listed in signoff/pending. The long runs integrate at reltol 1e-3, which
 moved y1 and y2 by less than 0.1 mV against reltol 1e-4 over the first cycles.
+
+## This revision
+
+The OTA is now simulated as its extracted netlist (1209 fF of wiring capacitance on its nodes),
+and CI holds int1_ac, int2_ac, int1_step, clkgen and the switch bench at the twelve crossings of
+supply and temperature. The switch bench takes 120 s at tt and 153 s at ss_cold (signoff sim,
+schematic, one core). The CI run of commit d8f0231 began at 18:22 on a machine shared with other
+simulations; its dc runs had not finished at 19:30, so its wall time and CPU minutes are not
+recorded here. `set xtrtol=3` is not yet in the dc run.
