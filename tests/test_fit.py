@@ -1,6 +1,12 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from fit_gains import candidate_dividers, fit, usable
+from loop import Loop
+
+SWINGS = Path(__file__).resolve().parent.parent / "model" / "swing_worst.toml"
 
 
 def test_usable_window_takes_margins_off_both_outputs():
@@ -29,3 +35,13 @@ def test_fit_follows_the_swing():
 def test_fit_fails_without_room():
     with pytest.raises(ValueError):
         fit((-0.2, 0.2), (-0.2, 0.2))
+
+
+def test_loop_defaults_follow_the_worst_swing():
+    data = tomllib.loads(SWINGS.read_text())
+    swing1 = (data["ota1"]["swing_lo_v"], data["ota1"]["swing_hi_v"])
+    swing2 = (data["ota2"]["swing_lo_v"], data["ota2"]["swing_hi_v"])
+    result = fit(swing1, swing2)
+    loop = Loop()
+    assert (result["cf1"], result["cs2"], result["cf2"]) == (loop.cf1, loop.cs2, loop.cf2)
+    assert result["divider"] == loop.lsb_divider

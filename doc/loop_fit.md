@@ -1,6 +1,6 @@
 # Loop gain fit
 
-This file is written by model/fit_gains.py from the ota_swing bench on the schematic, worst of the corners and crossings (ss, 85 C, 1.08 V); edit the inputs, not this file.
+This file is written by model/fit_gains.py from the ota_swing bench, worst of the corners and crossings (ss, 85 C, 1.08 V, extracted OTA); edit the inputs, not this file.
 
 The loop keeps the noise transfer (1 - z^-1)^2 of two delaying integrators with a quantizer gain kq.
 With Cs1 = 7 Cu, the LSB vdd/n gives kq = 2n/7, so Cf2 = n Cu gives kq b2 = 2 and Cs2 = Cf1/2 gives
@@ -12,9 +12,9 @@ temperature and supply, less 50 mV on each output.
 | input | value |
 |---|---|
 | OTA1 linear swing, worst case (differential) | -0.379 to +0.379 V |
-| OTA2 linear swing, worst case (differential) | -0.478 to +0.478 V |
+| OTA2 linear swing, worst case (differential) | -0.472 to +0.472 V |
 | OTA1 window after margins | +-0.279 V |
-| OTA2 window after margins | +-0.378 V |
+| OTA2 window after margins | +-0.372 V |
 | supply for the fit | 1.08 V |
 
 | result | value |
@@ -24,7 +24,7 @@ temperature and supply, less 50 mV on each output.
 | Cs2, Cf2 | 18 Cu, 14 Cu |
 | DAC units | 7 x Cu on each integrator |
 | y1 peak (ideal loop, 1.08 V) | 0.270 V of +-0.279 V |
-| y2 peak (ideal loop, 1.08 V) | 0.250 V of +-0.378 V |
+| y2 peak (ideal loop, 1.08 V) | 0.250 V of +-0.372 V |
 | thresholds | +-0.231 V at 1.08 V |
 
 The peaks are taken over a -6 dBFS sine and the DC inputs -0.5, 0.05 and 0.5 FS, after 64 cycles.

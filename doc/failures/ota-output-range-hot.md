@@ -46,8 +46,9 @@ the thermal voltage (0.174 V for the sinks against 0.118 V at -40 C):
   drives almost no load. Without the capacitors the crossover there is 123 MHz and the phase margin
   of int2_ac 62 degrees at ss_cold; with them it is 83 MHz and 71 degrees.
 
-The ota_swing bench now measures both integrators in one run. At the worst condition, ss, 85 C,
-1.08 V, the ranges are +-0.379 V for OTA1 and +-0.478 V for OTA2, and the other crossings are
-+-0.382 to +-0.780 V and +-0.479 to +-0.863 V. model/swing_worst.toml holds the worst pair, and
+The ota_swing bench now measures both integrators in one run. The worst condition is ss, 85 C,
+1.08 V, with +-0.379 V for OTA1 and +-0.472 V for OTA2 on the extracted OTA (+-0.379 V and
++-0.478 V on the schematic). At the other crossings and corners the extracted ranges are +-0.381
+to +-0.775 V and +-0.473 to +-0.856 V. model/swing_worst.toml holds the worst pair, and
 model/fit_gains.py refits to it: Cf1 = 36 Cu, Cs2 = 18 Cu, Cf2 = 14 Cu and LSB = vdd/14, with the
 y1 peak at 0.270 V inside the +-0.279 V window (doc/loop_fit.md).
