@@ -1,7 +1,8 @@
 """Whole-circuit DC run: supply ramp, en, 96 codes after valid, and the loop model at the same input.
 
 Runs as a signoff command bench. Prints valid_us, code_error_pct, model_error_pct, y1_peak_v,
-y2_peak_v and cpu_s.
+y2_peak_v, cpu_s and the simulator's step counts. The clock's duty cycle, edge time and source
+resistance can be set with the parameters duty, edge_ns and rclk.
 """
 
 import os
@@ -14,11 +15,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from loop import Loop, weighted_mean  # noqa: E402
-from waves import crossings, read_wrdata, run_ngspice  # noqa: E402
+from waves import crossings, read_wrdata, run_ngspice, run_statistics  # noqa: E402
 
 PERIOD = 1 / 2.816e6
 CODES = 96
-EN_TIME = 2e-6
+CLOCK_START = 1e-6
+EN_CYCLES = 3
+EDGE_PIECES = 8
+SUPPLY_RAMP = 1e-6
+SUPPLY_PIECES = 100
 TOP_FILES = ["spandel_core.spice", "int1.spice", "int2.spice", "quantizer.spice", "ctrl_cosim.spice"]
 THERM = [f"t{j}" for j in range(7)]
 DAC1 = [f"xcore.r{j}" for j in range(7)]
@@ -27,9 +32,12 @@ SAVED = ["en", "clk_logic", "valid", "int_rst", "code0", "code1", "code2", "y1p"
 MID_PH2 = 90e-9
 
 
-def en_phase(dcin):
-    """Fraction of a clock period by which en is late, different for each DC input (R7)."""
-    return 0.1 + 0.8 * (dcin + 0.5)
+def en_phase(dcin, duty=0.5, edge=0.5e-9):
+    """Start of the en edge after the start of a rising clk edge, in periods, different for each
+    DC input (R7). At dcin = 0.5 en rises 1 ns after the falling edge ends, the latest phase for
+    the clock gate, which then waits a whole period for the next falling edge."""
+    latest = duty + (edge + 1e-9) / PERIOD
+    return (latest + 0.55 * (dcin - 0.5)) % 1
 
 
 def local_tops(folder):
@@ -53,20 +61,31 @@ def local_tops(folder):
     return paths
 
 
-def clock_pwl(vdd, start, stop, edge=0.5e-9):
-    """Bench clock as an explicit PWL. A pulse source with this period lands a breakpoint within
-    1e-20 s of another after some 20 cycles and ngspice stops with 'timestep too small'."""
+def ramp(time, duration, low, high, pieces=EDGE_PIECES):
+    """PWL points of a ramp drawn in straight pieces. Each corner is a breakpoint, which keeps the
+    time step from growing across the moment the circuit switches. A clock edge drawn as one piece
+    let the step grow to 0.8 ns, Newton diverged to NaN and the run stopped."""
+    return [f"{time + duration * k / pieces:.12e} {low + (high - low) * k / pieces:.6g}"
+            for k in range(pieces + 1)]
+
+
+def clock_pwl(vdd, start, stop, edge=0.5e-9, duty=0.5):
+    """Bench clock as an explicit PWL, high for duty * PERIOD from the start of each rising edge."""
     points = ["0 0"]
     time = start
     while time < stop:
-        points += [f"{time:.12e} 0", f"{time + edge:.12e} {vdd}",
-                   f"{time + PERIOD / 2:.12e} {vdd}", f"{time + PERIOD / 2 + edge:.12e} 0"]
+        points += ramp(time, edge, 0, vdd) + ramp(time + duty * PERIOD, edge, vdd, 0)
         time += PERIOD
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, tops, vdd, dcin, stop):
-    en_time = EN_TIME + en_phase(dcin) * PERIOD
+def en_time(dcin, duty=0.5, edge=0.5e-9):
+    return CLOCK_START + (EN_CYCLES + en_phase(dcin, duty, edge)) * PERIOD
+
+
+def deck(header, netlist, tops, vdd, dcin, stop, clock=(0.5, 0.5e-9, 50)):
+    duty, edge, rclk = clock
+    enable = " ".join(["0 0"] + ramp(en_time(dcin, duty, edge), 0.5e-9, 0, vdd))
     includes = "\n".join(f".include {path}" for path in tops)
     therm = " ".join(f"t{j}" for j in range(7))
     saved = " ".join(f"v({name})" for name in SAVED)
@@ -76,13 +95,13 @@ def deck(header, netlist, tops, vdd, dcin, stop):
 {includes}
 
 * supply ramp and bench bias
-vsup vdd 0 pwl(0 0 1u {vdd})
+vsup vdd 0 pwl({" ".join(ramp(0, SUPPLY_RAMP, 0, vdd, SUPPLY_PIECES))})
 iib vdd ibias 10u
 
-* clock and enable through 50 Ohm with 0.5 ns edges
-vclk clks 0 {clock_pwl(vdd, 1e-6, stop)}
-rclk clks clk 50
-ven ens 0 pwl(0 0 {en_time:.6e} 0 {en_time + 0.5e-9:.6e} {vdd})
+* clock through {rclk:g} Ohm with {edge * 1e9:g} ns edges, enable through 50 Ohm with a 0.5 ns edge
+vclk clks 0 {clock_pwl(vdd, CLOCK_START, stop, edge, duty)}
+rclk clks clk {rclk:g}
+ven ens 0 pwl({enable})
 ren ens en 50
 
 * differential dc input about vdd/2, through 100 Ohm
@@ -98,9 +117,12 @@ xctrl clk_logic en {therm} int_rst int_rstb ptr0 ptr1 ptr2 ptr0b ptr1b ptr2b cod
 .option reltol=1e-3 maxord=2
 
 .control
+* ngspice sets trtol to 1 when XSPICE devices are present and ignores .option trtol
+set xtrtol=3
 save {saved}
 tran 20n {stop:.6e}
 wrdata waves.txt {saved}
+rusage all
 
 .endc
 .end
@@ -169,17 +191,29 @@ def model_mean(vdd, dcin, codes_skipped):
     return weighted_mean(codes[codes_skipped:])
 
 
+def clock_settings(environ):
+    """Duty cycle, edge time (s) and source resistance (Ohm) of the bench clock."""
+    duty = float(environ.get("SIGNOFF_DUTY", 0.5))
+    edge = float(environ.get("SIGNOFF_EDGE_NS", 0.5)) * 1e-9
+    rclk = float(environ.get("SIGNOFF_RCLK", 50))
+    if not (0.2 <= duty <= 0.8 and 0.1e-9 <= edge <= 5e-9 and 0 < rclk <= 10e3):
+        raise ValueError(f"clock out of range: duty {duty}, edge {edge} s, rclk {rclk} Ohm")
+    return duty, edge, rclk
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     dcin = float(os.environ["SIGNOFF_DCIN"])
-    stop = EN_TIME + 2 * PERIOD + 6e-6 + (CODES + 4) * PERIOD
+    clock = clock_settings(os.environ)
+    stop = CLOCK_START + (EN_CYCLES + 2) * PERIOD + 6e-6 + (CODES + 4) * PERIOD
 
     path = folder / "dc.sp"
-    path.write_text(deck(header, netlist, local_tops(folder), vdd, dcin, stop))
+    path.write_text(deck(header, netlist, local_tops(folder), vdd, dcin, stop, clock))
     cpu = run_ngspice(path, folder / "dc.log")
+    steps = run_statistics((folder / "dc.log").read_text())
     time, waves = read_wrdata(folder / "waves.txt", SAVED)
 
     en_rise = crossings(time, waves["en"], vdd / 2, rising=True)[0]
@@ -205,6 +239,9 @@ def main():
     print(f"y1_excursion_v = {excursion1:.4f}")
     print(f"y2_excursion_v = {excursion2:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"time_points = {steps['accepted']}")
+    print(f"rejected_points = {steps['rejected']}")
+    print(f"newton_iterations = {steps['iterations']}")
 
 
 if __name__ == "__main__":

@@ -52,3 +52,16 @@ def run_ngspice(deck, log):
         tail = "\n".join(text.splitlines()[-20:])
         raise RuntimeError(f"ngspice failed on {deck.name}:\n{tail}")
     return child_cpu() - start
+
+
+def run_statistics(log):
+    """Accepted and rejected time points and Newton iterations from ngspice's 'rusage all'."""
+    labels = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+              "iterations": "Total iterations"}
+    figures = {}
+    for key, label in labels.items():
+        found = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise ValueError(f"'{label}' appears {len(found)} times in the ngspice log")
+        figures[key] = int(found[0])
+    return figures

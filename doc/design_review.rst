@@ -163,8 +163,11 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - The whole-circuit run stops with 'timestep too small' at ff, -40 C, 1.32 V, dcin -0.3 FS,
        and at tt with a 45/55 clock of 2 ns edges through 1 kOhm.
      - serious
-     - Open: the rejecting element is being looked for.
-     - both cases in make crossings (dc_timestep_stop in signoff/pending)
+     - Newton diverged on the one 0.8 ns step that spanned a clock edge and overflowed in the
+       PSP model, which has no voltage limiting. The dc bench now draws each ramp that it drives in
+       straight pieces (doc/failures/dc-clock-breakpoint.md). Both cases then finished (0.068 and
+       0.019 %FS, schematic OTA). The pd deck still stops at a clock edge.
+     - both cases in make crossings; pd_current (open)
    * - D5
      - make test stopped on a fresh machine with no pytest.
      - moderate
@@ -187,7 +190,7 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
    * - D8
      - No dc run raises en just after a falling clk edge.
      - minor
-     - Open: the dc bench's en phases are unchanged in this revision.
+     - At dcin 0.5 en rises 1 ns after a falling clk edge ends, the latest phase.
      - wake, wake_stretch
    * - D9
      - The quantizer bench could not show a memory of the previous y2.
@@ -198,7 +201,8 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
    * - D10
      - One dc run costs 1107 to 1218 CPU s; ngspice forces trtol to 1 with d_cosim.
      - moderate
-     - Open: set xtrtol=3 is not yet in the dc run.
+     - set xtrtol=3 in the dc run, which also prints its time points and Newton iterations.
+       One run took 1215 to 1241 CPU s on the schematic OTA, still over its budget.
      - doc/cpu.md (cpu_budget in signoff/pending)
    * - D11
      - README's figures did not name their run, and its table lacked rows.

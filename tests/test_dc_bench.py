@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from dc import en_phase, sample_codes
+from waves import crossings
 
 
 def square(time, period, delay=0.0):
@@ -46,6 +47,23 @@ def test_en_phase_differs_per_input():
     phases = [en_phase(x) for x in (-0.5, 0.05, 0.5)]
     assert len(set(round(p, 3) for p in phases)) == 3
     assert all(0 <= p < 1 for p in phases)
+
+
+def gate_wait(phase, duty):
+    """Periods from en to the clock gate opening: it opens on the first falling clk edge after
+    clk has been high with en high."""
+    return duty - phase if phase < duty else 1 + duty - phase
+
+
+@pytest.mark.parametrize("duty, edge", [(0.5, 0.5e-9), (0.45, 2e-9)])
+def test_en_lands_just_after_falling_edge(duty, edge):
+    from dc import CLOCK_START, EN_CYCLES, PERIOD, en_time
+    fall_end = CLOCK_START + (EN_CYCLES + duty) * PERIOD + edge
+    assert en_time(0.5, duty, edge) - fall_end == pytest.approx(1e-9, abs=1e-15)
+    waits = {dcin: gate_wait(en_phase(dcin, duty, edge), duty) for dcin in (-0.5, 0.05, 0.5)}
+    assert max(waits, key=waits.get) == 0.5
+    assert waits[0.5] > 0.99
+    assert waits[0.05] < 0.5 < waits[-0.5]
 
 
 def rotation_waves(codes, pointer_rule, period=1.0, points=400):
@@ -107,15 +125,42 @@ def test_dwa_check_needs_release():
         dc.dwa_errors(time, waves, 1.2)
 
 
-def test_clock_pwl_edges_and_period():
-    from dc import PERIOD, clock_pwl
-    text = clock_pwl(1.2, 1e-6, 1e-6 + 3 * PERIOD)
+def pwl_points(text):
     values = [float(v) for v in text[4:-1].split()]
-    times, levels = values[0::2], values[1::2]
-    rising = [t for t, a, b in zip(times[1:], levels[:-1], levels[1:]) if a == 0 and b == 1.2]
-    assert rising[0] == pytest.approx(1e-6 + 0.5e-9)
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("duty, edge", [(0.5, 0.5e-9), (0.45, 2e-9)])
+def test_clock_pwl_edges_and_period(duty, edge):
+    from dc import EDGE_PIECES, PERIOD, clock_pwl
+    times, levels = pwl_points(clock_pwl(1.2, 1e-6, 1e-6 + 3 * PERIOD, edge, duty))
+    rising = crossings(times, levels, 0.6, rising=True)
+    falling = crossings(times, levels, 0.6, rising=False)
+    assert rising[0] == pytest.approx(1e-6 + edge / 2, abs=1e-15)
+    assert falling[0] - rising[0] == pytest.approx(duty * PERIOD, abs=1e-15)
     assert rising[1] - rising[0] == pytest.approx(1 / 2.816e6, rel=1e-9)
-    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert np.all(np.diff(times) > 0)
+    # the corners inside one edge
+    inside = (times > 1e-6) & (times < 1e-6 + edge)
+    assert inside.sum() == EDGE_PIECES - 1
+    assert np.all(np.diff(levels[(times >= 1e-6) & (times <= 1e-6 + edge)]) > 0)
+
+
+def test_clock_settings_default_and_set():
+    from dc import clock_settings
+    assert clock_settings({}) == (0.5, pytest.approx(0.5e-9), 50)
+    environ = {"SIGNOFF_DUTY": "0.45", "SIGNOFF_EDGE_NS": "2", "SIGNOFF_RCLK": "1000"}
+    duty, edge, rclk = clock_settings(environ)
+    assert (duty, rclk) == (0.45, 1000) and edge == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("environ", [{"SIGNOFF_DUTY": "half"}, {"SIGNOFF_EDGE_NS": ""},
+                                     {"SIGNOFF_DUTY": "45"}, {"SIGNOFF_EDGE_NS": "2e-9"},
+                                     {"SIGNOFF_RCLK": "-50"}])
+def test_clock_settings_garbled(environ):
+    from dc import clock_settings
+    with pytest.raises(ValueError):
+        clock_settings(environ)
 
 
 def test_peaks_settled_and_excursion():
@@ -127,3 +172,16 @@ def test_peaks_settled_and_excursion():
     settled, excursion = peaks(time, values, clk, 1.2, 2.0)
     assert settled == pytest.approx(0.3)
     assert excursion == pytest.approx(0.8)
+
+
+def test_deck_ramps_in_pieces():
+    from dc import SUPPLY_PIECES, deck, en_time
+    text = deck("h.spice", "n.spice", [], 1.08, 0.5, 10e-6)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith(("vsup", "ven"))}
+    times, levels = pwl_points(lines["vsup"].split(" ", 3)[3])
+    assert len(times) == SUPPLY_PIECES + 1
+    assert times[-1] == pytest.approx(1e-6) and levels[-1] == pytest.approx(1.08)
+    assert np.allclose(np.diff(levels), 1.08 / SUPPLY_PIECES)
+    times, levels = pwl_points(lines["ven"].split(" ", 3)[3])
+    assert times[1] == pytest.approx(en_time(0.5)) and times[-1] - times[1] == pytest.approx(0.5e-9)
+    assert levels[0] == 0 and levels[-1] == pytest.approx(1.08)

@@ -36,3 +36,25 @@ def test_read_wrdata_garbled(tmp_path):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(OSError):
         read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+RUSAGE = """Total iterations = 54798
+Transient iterations = 109568
+Transient timepoints = 14114
+Accepted timepoints = 9884
+Rejected timepoints = 4229
+"""
+
+
+def test_run_statistics_reads_rusage():
+    from waves import run_statistics
+    expected = {"accepted": 9884, "rejected": 4229, "iterations": 54798}
+    assert run_statistics("ngspice output\n" + RUSAGE) == expected
+
+
+@pytest.mark.parametrize("log", ["", RUSAGE.replace("Rejected timepoints = 4229\n", ""),
+                                 RUSAGE.replace("9884", "nan"), RUSAGE + RUSAGE])
+def test_run_statistics_missing_or_garbled(log):
+    from waves import run_statistics
+    with pytest.raises(ValueError):
+        run_statistics(log)

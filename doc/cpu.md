@@ -58,4 +58,5 @@ and CI holds int1_ac, int2_ac, int1_step, clkgen and the switch bench at the twe
 supply and temperature. The switch bench takes 120 s at tt and 153 s at ss_cold (signoff sim,
 schematic, one core). The CI run of commit d8f0231 began at 18:22 on a machine shared with other
 simulations; its dc runs had not finished at 19:30, so its wall time and CPU minutes are not
-recorded here. `set xtrtol=3` is not yet in the dc run.
+recorded here. The dc run now sets `set xtrtol=3` and draws its ramps in pieces; two such runs on the
+schematic OTA took 1215 and 1241 CPU s (42,074 and 43,071 time points).

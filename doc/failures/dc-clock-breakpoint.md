@@ -1,14 +1,76 @@
 # Whole-circuit run stopped at a clock edge
 
-The first dc runs stopped with "Timestep too small; timestep = 2.5e-20: cause unrecorded",
-always at the start of a rising edge of the bench clock, after 11 to 22 cycles depending on the
-circuit. Tighter and looser tolerances (reltol 1e-4 and 1e-3, maxord 2, abstol and chgtol), a
-longer d_cosim delay, hysteresis in the bridges and a later clk_logic all stopped at a clock edge
-too; the logic alone through d_cosim ran for 12 us without trouble.
+## Symptom
+The dc bench stopped with "Timestep too small; timestep = 2.5e-20: cause unrecorded" 0.1 to 0.6 ns
+into a clock edge. Two cases were recorded on the schematic:
 
-Cause: the bench clock was a pulse source with a period of exactly 1/2.816 MHz. Its breakpoints are
-computed from the delay and period in floating point, and after some cycles one falls within about
-1e-20 s of another breakpoint, which the time step cannot resolve.
+| case | stop |
+|---|---|
+| ff_hot at -40 C, 1.32 V, dcin -0.3 | 34.0257 us, 0.13 ns into a rising edge of 0.5 ns |
+| tt, dcin 0.05, clock 45 % high, 2 ns edges through 1 kOhm | 9.8784 us, 0.6 ns into a rising edge |
 
-Fix: benches/dc.py writes the clock as an explicit PWL with every edge listed. The decks power.sp
-and pd.sp, which run 10 us or less, use a pulse source with a period of 355.1 ns.
+A given deck stops at the same instant every time. Any change to the numbers moves the stop. A PSP
+library rebuilt from the kit's Verilog-A moved the tt stop to a falling edge at 6.4871 us, and
+`set xtrtol=3` moved the ff stop into the supply ramp at 0.2888 us.
+
+## Cause
+The stop was traced on a short deck that starts from the saved state of the tt run 7 ns before the
+edge, with the logic outputs held, and with a build of the kit's PSP model that prints its terminal
+voltages at every evaluation. It stops like the full run, after exactly the same 1212 Newton
+iterations on the last time point.
+
+1. The circuit is quiet before an edge. After the breakpoint at the start of the ramp the step grows
+   from 0.2 to 0.4 ns while clk is still below the clock generator's threshold, and the next attempt
+   is 0.8 ns long. That one step covers the switching of na, n1, n2, the phase buffers and lat.
+2. Newton diverges from the solution before the edge. na reaches -0.9 V on the third iteration and
+   ph2b 9.4 V on the tenth. lat then drives every comparator latch, and by the 57th iteration the
+   gate nodes of comparator 6's latch transistors stand at 1e12 V. PSP has no voltage limiting, so
+   the next evaluation overflows and the solution vector holds NaN.
+3. ngspice retries from the last iterate, not from the last accepted time point. Every retry after
+   the NaN fails, at 0.1 ns, 12.5 ps and so on down to 2e-19 s (12 retries of 101 iterations).
+   The full run records no cause. The short deck, which has no XSPICE devices, names node clk.
+
+Divergent attempts are common and usually end in an ordinary rejection. In the full tt run, 26 of
+the 32 clock edges before the stop had iterations beyond 5 V. Whether one of them overflows depends
+on rounding, which is why the stop moves with every change but repeats for a given deck.
+
+The earlier note blamed breakpoints of a pulse source that fell within 1e-20 s of each other. No two
+breakpoints collide, and the PWL clock that replaced the pulse source stopped in the same way.
+Tolerances only move the stop. Each of the following was tried on the short deck:
+
+| change | result |
+|---|---|
+| itl4 = 100, gmin = 1e-10 | stops at the same instant |
+| reltol 1e-4, or method trap | runs through this edge, because the rounding differs |
+| 0.1 to 5 fF on the clk net | runs through this edge, but with 5 fF two of 18 edge times stop |
+| clock edges in 8 pieces | no divergent iteration at any of 18 edge times, at trtol 1 and 3 |
+
+The clk net has no capacitance of its own, because the kit's MOS cards place the gate charge behind
+an internal gate resistance (about 100 Ohm for a 1/0.13 um device). That is not the cause, as the
+table shows.
+
+## Fix
+benches/dc.py draws every ramp that it drives in straight pieces, so that each corner is a
+breakpoint and the step stays below one piece while the input crosses a threshold:
+
+| source | ramp | pieces |
+|---|---|---|
+| clock, both edges | edge_ns (0.5 ns by default) | 8 |
+| en | 0.5 ns | 8 |
+| supply | 1 us | 100 |
+
+The supply ramp needs this once `set xtrtol=3` is used. The ff case with xtrtol 3 stopped at
+0.2888 us with a one-piece supply ramp, ran through the ramp with 20 pieces but with divergent
+iterations at 0.366 us, and had none with 100 pieces.
+
+The edges of the clock generator's own phases and the comparator decisions are not covered by
+this, since the circuit makes them. In the ff case a brief excursion beyond 5 V (20 device
+evaluations) was still seen at the first clock edge after en. A run that stops fails its row.
+
+## Runs after the fix
+dc bench on the schematic, with the pieced ramps, xtrtol 3 and the en phases of benches/dc.py:
+
+| case | codes error (%FS) | valid (us) | model error (%FS) | DWA errors | y1, y2 peak (V) | time points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ff_hot, -40 C, dcin -0.3 | 0.068 | 1.7533 | 0.1215 | 0 | 0.2759, 0.2118 | 43,071 | 1241 |
+| tt, dcin 0.05, 45/55 clock, 2 ns, 1 kOhm | 0.0194 | 1.7024 | 0.0121 | 0 | 0.1047, 0.1252 | 42,074 | 1215 |
