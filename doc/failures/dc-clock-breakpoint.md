@@ -74,3 +74,8 @@ dc bench on the schematic, with the pieced ramps, xtrtol 3 and the en phases of 
 |---|---|---|---|---|---|---|---|
 | ff_hot, -40 C, dcin -0.3 | 0.068 | 1.7533 | 0.1215 | 0 | 0.2759, 0.2118 | 43,071 | 1241 |
 | tt, dcin 0.05, 45/55 clock, 2 ns, 1 kOhm | 0.0194 | 1.7024 | 0.0121 | 0 | 0.1047, 0.1252 | 42,074 | 1215 |
+| tt, dcin 0.05 | 0.0073 | 1.6852 | 0.0243 | 0 | 0.1048, 0.1292 | 42,666 | 1198 |
+| ss_cold, 85 C, 1.08 V, dcin 0.5 | 0.1579 | 1.9528 | 0.1093 | 0 | 0.3447, 0.2477 | 43,681 | 1194 |
+| ss_cold, 85 C, 1.08 V, dcin -0.5 | 0.1458 | 1.7930 | 0.1944 | 0 | 0.3446, 0.2478 | 43,566 | 1352 |
+
+At dcin 0.5 en rises 1 ns after a falling clk edge, the latest phase for the clock gate.
