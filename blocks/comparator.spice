@@ -48,18 +48,19 @@ xml8 rb lat vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * buffers give both latch outputs the same load at the decision, since a gate of the sr latch
 * loads its input by the latch state and turns that into hysteresis
-xmb1 s sb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* pmos at 0.18 um, which leaks a third of the minimum length when off at ff and 85 C
+xmb1 s sb vdd vdd sg13_lv_pmos w=0.5u l=0.18u
 xmb2 s sb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmb3 r rb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmb3 r rb vdd vdd sg13_lv_pmos w=0.5u l=0.18u
 xmb4 r rb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* nor sr latch holds the decision through the next ph2
-xmq1 nq s vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmq2 qb q nq vdd sg13_lv_pmos w=1u l=0.13u
+* nor sr latch holds the decision through the next ph2, pmos lengthened as in the buffers
+xmq1 nq s vdd vdd sg13_lv_pmos w=1u l=0.18u
+xmq2 qb q nq vdd sg13_lv_pmos w=1u l=0.18u
 xmq3 qb s vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmq4 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmq5 nqb r vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmq6 q qb nqb vdd sg13_lv_pmos w=1u l=0.13u
+xmq5 nqb r vdd vdd sg13_lv_pmos w=1u l=0.18u
+xmq6 q qb nqb vdd sg13_lv_pmos w=1u l=0.18u
 xmq7 q r vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmq8 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -15,8 +15,8 @@ xcb topn vss cparasitic c=30f
 * one unit pair: bottom plates to the rails in ph2, shorted together in ph1
 .subckt dac_unit d ph1d ph1db ph2d ph2db topp topn vdd vss
 * input buffer, so a rotator or latch sees one small gate
-xi1 d db vdd vss inv
-xi2 db dd vdd vss inv
+xi1 d db vdd vss dac_inv
+xi2 db dd vdd vss dac_inv
 
 * p side: vdd when d is high
 xp1 bp_x db vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -40,3 +40,10 @@ xcn topn bn cap_cmim w=11.5u l=11.5u
 xwp bp vss cparasitic c=5f
 xwn bn vss cparasitic c=5f
 .ends dac_unit
+
+* the input buffer has the rest of ph1 to settle, so it is small: one stage leaks about 1 nA when
+* off at ff and 85 C, the plain inverter 5 nA
+.subckt dac_inv a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=0.5u l=0.18u
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends dac_inv
