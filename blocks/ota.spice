@@ -65,19 +65,22 @@ xccn cmc outn cap_cmim w=11.5u l=11.5u
 * equal to the sense pair so that the common mode halves its error every cycle from reset
 xcsp sharep charp cap_cmim w=11.5u l=11.5u
 xcsn sharen charn cap_cmim w=11.5u l=11.5u
-* minimum switches, the capacitors are small
-xmsp1n charp ph1 outp vss sg13_lv_nmos w=0.5u l=0.13u
-xmsp1p charp ph1b outp vdd sg13_lv_pmos w=1u l=0.13u
-xmsn1n charn ph1 outn vss sg13_lv_nmos w=0.5u l=0.13u
-xmsn1p charn ph1b outn vdd sg13_lv_pmos w=1u l=0.13u
-xmsp1c sharep ph1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
-xmsn1c sharen ph1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
-xmsp2n charp ph2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xmsp2p charp ph2b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xmsn2n charn ph2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xmsn2p charn ph2b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xmsp2c sharep ph2 ibias vss sg13_lv_nmos w=0.5u l=0.13u
-xmsn2c sharen ph2 ibias vss sg13_lv_nmos w=0.5u l=0.13u
+* the switches to the outputs and to vcm pass mid-rail, where neither device has much drive at
+* ss, -40 C, 1.08 V; 0.5/1 um took 167 ns to 14 bits there and 4/8 um 100 ns (switches bench),
+* so the precharge to vcm, the slower of the two, is 8/16 um
+xmsp1n charp ph1 outp vss sg13_lv_nmos w=4u l=0.13u
+xmsp1p charp ph1b outp vdd sg13_lv_pmos w=8u l=0.13u
+xmsn1n charn ph1 outn vss sg13_lv_nmos w=4u l=0.13u
+xmsn1p charn ph1b outn vdd sg13_lv_pmos w=8u l=0.13u
+* nmos only, the plates sit near the sinks' gate voltage; 2 um against the charge they carry
+xmsp1c sharep ph1 cmc vss sg13_lv_nmos w=2u l=0.13u
+xmsn1c sharen ph1 cmc vss sg13_lv_nmos w=2u l=0.13u
+xmsp2n charp ph2 vcm vss sg13_lv_nmos w=8u l=0.13u
+xmsp2p charp ph2b vcm vdd sg13_lv_pmos w=16u l=0.13u
+xmsn2n charn ph2 vcm vss sg13_lv_nmos w=8u l=0.13u
+xmsn2p charn ph2b vcm vdd sg13_lv_pmos w=16u l=0.13u
+xmsp2c sharep ph2 ibias vss sg13_lv_nmos w=2u l=0.13u
+xmsn2c sharen ph2 ibias vss sg13_lv_nmos w=2u l=0.13u
 
 * output load, 300 fF a side
 * holds the crossover of the hold network, where the integrator drives almost no load, below the folding pole

@@ -9,9 +9,10 @@ xmsipb botp ph1db vinp vdd sg13_lv_pmos w=28u l=0.13u ng=4
 xmsin botn ph1d vinn vss sg13_lv_nmos w=14u l=0.13u ng=2
 xmsinb botn ph1db vinn vdd sg13_lv_pmos w=28u l=0.13u ng=4
 
-* bottom plates shorted in ph2, twice int1's gate for the larger cs2
-xmshort botp ph2d botn vss sg13_lv_nmos w=28u l=0.13u ng=4
-xmshortb botp ph2db botn vdd sg13_lv_pmos w=56u l=0.13u ng=8
+* bottom plates shorted in ph2; the plates sit at mid-rail with little gate drive at ss, -40 C,
+* 1.08 V, where 28/56 um took 57 ns to 14 bits and 56/112 um 40 ns (switches bench)
+xmshort botp ph2d botn vss sg13_lv_nmos w=56u l=0.13u ng=8
+xmshortb botp ph2db botn vdd sg13_lv_pmos w=112u l=0.13u ng=16
 
 * top plates on vcmi in ph1, on the summing nodes in ph2
 * nmos only, since the plates sit near vdd/4
@@ -33,8 +34,10 @@ xdac d0 d1 d2 d3 d4 d5 d6 ph1d ph1db ph2d ph2db topp topn vdd vss dac
 xota sumn sump outp outn vcm ph1 ph1b ph2 ph2b ibias en vdd vss ota
 
 * reset: summing nodes to vcmi, outputs to vcm
-xmrsp sump rst vcmi vss sg13_lv_nmos w=2u l=0.13u
-xmrsn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.13u
+* in reset the ph2 charge of cs2 returns through these, so 8 um; at 2 um the bottom-plate short
+* took 112 ns to 14 bits at ss, -40 C, 1.08 V
+xmrsp sump rst vcmi vss sg13_lv_nmos w=8u l=0.13u
+xmrsn sumn rst vcmi vss sg13_lv_nmos w=8u l=0.13u
 * as wide as the input gates, the ota drives against them through each reset ph2
 xmrop outp rst vcm vss sg13_lv_nmos w=14u l=0.13u ng=2
 xmropb outp rstb vcm vdd sg13_lv_pmos w=28u l=0.13u ng=4
