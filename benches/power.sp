@@ -3,14 +3,22 @@ spandel supply power while converting, logic as standard cells
 .include $ROOT/top/int1.spice
 .include $ROOT/top/int2.spice
 .include $ROOT/top/quantizer.spice
-.param period=355.1n
+.param period=355.1n edge=0.5n
 
 * supply, bench bias and input
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 iib vdd ibias 10u
-vclk clks 0 pulse(0 {vdd} 0.6u 0.5n 0.5n {period/2-0.5n} {period})
+* every edge that the bench drives is drawn in eight straight pieces, so that no time step spans
+* the switching it sets off (doc/failures/dc-clock-breakpoint.md)
+vclk clks 0 pwl(0 0 {edge*1/8} {vdd*1/8} {edge*2/8} {vdd*2/8} {edge*3/8} {vdd*3/8}
++ {edge*4/8} {vdd*4/8} {edge*5/8} {vdd*5/8} {edge*6/8} {vdd*6/8} {edge*7/8} {vdd*7/8}
++ {edge*8/8} {vdd} {period/2} {vdd} {period/2+edge*1/8} {vdd*7/8} {period/2+edge*2/8} {vdd*6/8}
++ {period/2+edge*3/8} {vdd*5/8} {period/2+edge*4/8} {vdd*4/8} {period/2+edge*5/8} {vdd*3/8}
++ {period/2+edge*6/8} {vdd*2/8} {period/2+edge*7/8} {vdd*1/8} {period/2+edge*8/8} 0 {period} 0) r=0 td=0.6u
 rclk clks clk 50
-ven ens 0 pwl(0 0 0.8u 0 0.8005u {vdd})
+ven ens 0 pwl(0 0 0.8u 0 {0.8u+edge*1/8} {vdd*1/8} {0.8u+edge*2/8} {vdd*2/8}
++ {0.8u+edge*3/8} {vdd*3/8} {0.8u+edge*4/8} {vdd*4/8} {0.8u+edge*5/8} {vdd*5/8}
++ {0.8u+edge*6/8} {vdd*6/8} {0.8u+edge*7/8} {vdd*7/8} {0.8u+edge*8/8} {vdd})
 ren ens en 50
 * -6 dBFS at 5.5 kHz, differential about vdd/2
 bvip vips 0 v=v(vdd)*(0.5+0.25*sin(2*3.14159265*5.5k*time))
@@ -30,6 +38,7 @@ cvalid valid 0 5f
 .option reltol=1e-3 maxord=2
 
 .control
+set num_threads=1
 save v(vdd) v(valid) v(clk_logic) i(vsup)
 tran 1n 10.6u
 let half = vecmax(v(vdd))/2
