@@ -31,8 +31,9 @@ fit: $(PYTHON_DEPS)
 clean:
 	rm -rf build
 
-# shortest block benches at the crossings of the ranges, outside CI; doc/crossings.md is written
-# from their tables. Each crossing is NAME:ARGUMENTS, with + for spaces.
+# shortest block benches at the crossings of the ranges, and the whole circuit at the hot, low
+# supply crossing and in the two cases that once stopped the run, outside CI; doc/crossings.md is
+# written from their tables. Each case is NAME:ARGUMENTS, with + for spaces.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	ff_hot_low:--corner+ff_hot+--at+vdd=1.08 \
@@ -41,13 +42,25 @@ CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	ss_rc_fast:--corner+ss_cold_rc_fast \
 	ff_rc_slow:--corner+ff_hot_rc_slow
 CROSSING_BENCHES := clkgen switches ota_swing int1_ac int2_ac int1_step quantizer
+WHOLE_CASES := dc_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
+	dc_ff_cold_high:--corner+ff_hot+--at+temp=-40+--at+vdd=1.32+--at+dcin=-0.3 \
+	dc_tt_slow_clock:--corner+tt+--at+duty=0.45+--at+edge_ns=2+--at+rclk=1000+--at+dcin=0.05
 
 crossings: rtl layout $(PYTHON_DEPS)
-	rm -rf build/crossings build/crossings.status
+	rm -rf build/crossings build/crossings.status build/crossings-dc.status
+	mkdir -p build/crossings
+	for case in $(WHOLE_CASES); do \
+	  name=$${case%%:*}; arguments=$$(echo $${case#*:} | tr + ' '); \
+	  ( $(SIGNOFF) sim $(CROSSING_CONFIG) dc --samples 0 -j 3 $$arguments \
+	      --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
+	    echo "$$name: exit $$? ($$arguments)" >> build/crossings-dc.status ) & \
+	done; \
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; arguments=$$(echo $${crossing#*:} | tr + ' '); \
-	  $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j $$(nproc) $$arguments \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j 2 $$arguments \
 	    --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
 	  echo "$$name: exit $$? ($$arguments)" >> build/crossings.status; \
-	done
+	done; \
+	wait
+	sort build/crossings-dc.status >> build/crossings.status
 	$(PYTHON) benches/crossings_doc.py build/crossings build/crossings.status > doc/crossings.md

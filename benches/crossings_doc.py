@@ -40,8 +40,9 @@ def section(folder, name, code, arguments):
 def document(folder, status):
     parts = ["# Crossings\n",
              "Written by benches/crossings_doc.py from the tables of `make crossings` "
-             "(build/crossings); do not edit by hand. Each section is one condition, with the "
-             "shortest bench of every block; the thresholds take 2 mismatch samples there.\n"]
+             "(build/crossings); do not edit by hand. The first sections are one condition each, with "
+             "the shortest bench of every block, where the thresholds take 2 mismatch samples. The "
+             "sections named dc_ are whole-circuit runs of the dc bench.\n"]
     for name, code, arguments in read_status(status):
         parts.append(section(folder, name, code, arguments))
     return "\n".join(parts)
