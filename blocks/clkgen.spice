@@ -74,8 +74,8 @@ xc6 clk_logic vss cparasitic c=5f
 .ends clkgen
 
 * phase buffer
-* the pmos is 0.18 um long because it leaks 1.3 nA per um there when off at ff and 85 C,
-* against 4.3 at 0.13 um, for 62 % of the drive
+* the pmos is 0.18 um long because off at ff and 85 C it leaks 5.7 nA there against 20.1 nA at
+* 0.13 um, for 62 % of the drive
 .subckt clkgen_buf a y vdd vss
 xmp y a vdd vdd sg13_lv_pmos w=6u l=0.18u
 xmn y a vss vss sg13_lv_nmos w=2u l=0.13u
