@@ -45,6 +45,7 @@ short series switch. PMOS devices that hold vdd off are drawn at 0.18 um where t
 | comparator | xmb1, xmb3, xmq1, xmq2, xmq5, xmq6 | PMOS 0.5/0.18 and 1/0.18 | output buffers and SR latch |
 | clkgen | clkgen_delay, clkgen_guard | NMOS stacks of two and three 0.15/0.13 | delay and non-overlap stages |
 | clkgen | clkgen_buf, clkgen_inv | PMOS 6/0.18 and 1/0.18 | phase buffers and small inverters |
+| ladder | xmin | NMOS 0.3/0.13 | inverter of en for the header gate |
 | DAC | dac_inv | PMOS 0.5/0.18, NMOS 0.3/0.13 | input buffer of each unit |
 | logic | Xfooter | NMOS 4/0.13 | switched ground of the core |
 
@@ -102,7 +103,7 @@ gate currents saved, read at 10 us.
 
 | Block | Share (nA) | Main contributors |
 |---|---|---|
-| quantizer | 142 | about 40 through the rotator at code 4, seven latch feet xml0 (2/0.13 um) at 3.8 each, ladder header xmh 9.8, ladder enable NMOS xmin (0.3/1 um) 5.6 |
+| quantizer | 142 | about 40 through the rotator at code 4, seven latch feet xml0 (2/0.13 um) at 3.8 each, ladder header xmh 9.8, ladder enable NMOS xmin (0.3/1 um in this run, since shortened to 0.13 um) 5.6 |
 | clkgen | 95 | six phase-buffer PMOS (6/0.18 um) at 5.7 each, five buffer NMOS (2/0.13 um) at 4.3 each |
 | logic | 77 | the always-on synchroniser flops and eight clamps, footer 10.4 |
 | int2, int1 | 76, 70 | DAC about 40 each, mostly its plate switches xp2 and xp4 (1/0.13 um PMOS), OTA about 25 (PMOS tail and sources at zero gate drive) |

@@ -68,5 +68,5 @@ Each run is `signoff sim` of the bench at ff_hot with `--samples 0`, from a copy
 signoff/spandel.toml with the pd_blocks bench added. The row is met with 0.48 uA of margin at
 ff_hot. Other corners and mismatch were not run.
 
-The ladder's enable NMOS xmin is still 0.3/1 um with vdd on its drain and carries 5.6 nA, against
-0.53 nA at 0.13 um.
+The ladder's enable NMOS xmin, which holds vdd in power-down, was 0.3/1 um in these runs and
+carried 5.6 nA. It was then shortened to 0.3/0.13 um, where a single device carries 0.53 nA.
