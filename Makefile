@@ -47,7 +47,7 @@ WHOLE_CASES := dc_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	dc_tt_slow_clock:--corner+tt+--at+duty=0.45+--at+edge_ns=2+--at+rclk=1000+--at+dcin=0.05
 
 crossings: rtl layout $(PYTHON_DEPS)
-	rm -rf build/crossings build/crossings.status build/crossings-dc.status
+	rm -rf build/crossings build/crossings*.status
 	mkdir -p build/crossings
 	for case in $(WHOLE_CASES); do \
 	  name=$${case%%:*}; arguments=$$(echo $${case#*:} | tr + ' '); \
@@ -57,10 +57,12 @@ crossings: rtl layout $(PYTHON_DEPS)
 	done; \
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; arguments=$$(echo $${crossing#*:} | tr + ' '); \
-	  $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j 2 $$arguments \
-	    --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
-	  echo "$$name: exit $$? ($$arguments)" >> build/crossings.status; \
+	  ( $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j 1 $$arguments \
+	      --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
+	    echo "$$name: exit $$? ($$arguments)" >> build/crossings-blocks.status ) & \
 	done; \
 	wait
+	for crossing in $(CROSSINGS); do grep "^$${crossing%%:*}:" build/crossings-blocks.status; done \
+	  > build/crossings.status
 	sort build/crossings-dc.status >> build/crossings.status
 	$(PYTHON) benches/crossings_doc.py build/crossings build/crossings.status > doc/crossings.md

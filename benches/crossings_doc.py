@@ -42,7 +42,13 @@ def document(folder, status):
              "Written by benches/crossings_doc.py from the tables of `make crossings` "
              "(build/crossings); do not edit by hand. The first sections are one condition each, with "
              "the shortest bench of every block, where the thresholds take 2 mismatch samples. The "
-             "sections named dc_ are whole-circuit runs of the dc bench.\n"]
+             "sections named dc_ are whole-circuit runs of the dc bench.\n",
+             "signoff sim judges every row of a bench at the condition that it is given. The "
+             "ota_swing rows are each written for one supply (ota1_swing and ota2_swing at 1.2 V, "
+             "the _low rows at 1.08 V, the _high rows at 1.32 V), so at a 1.08 V crossing "
+             "ota1_swing and ota1_swing_high print as missed against limits that are not set for "
+             "that supply, and the run exits with 1. CI holds each of those rows at its own "
+             "supply, at both temperatures and every corner.\n"]
     for name, code, arguments in read_status(status):
         parts.append(section(folder, name, code, arguments))
     return "\n".join(parts)
