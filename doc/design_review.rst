@@ -142,9 +142,9 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
        common mode re-centred on VCM, and the gain fit redone at the worst of the corners and
        crossings: Cf1 = 36 Cu, Cs2 = 18 Cu (doc/failures/ota-output-range-hot.md,
        doc/loop_fit.md). Worst range now +-0.379 V, y1 peak 0.270 V in a +-0.279 V window.
-     - ota_swing at every corner and crossing (schematic); rows ota1_gain and the
-       ota1_*_crossings rows on the extracted OTA. A row holding the ota_swing window against
-       the y1 peak is not written yet.
+     - rows ota1_swing, ota1_swing_low and ota1_swing_high (and the same three for OTA2) hold
+       the 50 dB range against the integrator's peak at each supply end, at every corner and
+       both temperatures, on the extracted OTA; rows ota1_gain and the ota1_*_crossings rows
    * - D2
      - The sndr figures come from a model without finite gain, settling or OTA noise, and
        model_match compares against an ideal loop.
@@ -155,10 +155,12 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - Power-down is 1.46 uA at ff_hot; the recorded cause (leakage whatever the length) was
        wrong.
      - serious
-     - The OTA's bias mirrors sit on a footer switched by en (27.8 nA an OTA, from 151.5 nA,
-       doc/failures/ota-power-down-leakage.md); the bias block and the logic's supply are being
-       reworked. Open until the pd bench confirms it.
-     - pd_current at ff_hot (in signoff/pending)
+     - At ff_hot an off lv NMOS leaks most near 0.5 um and least at minimum length. The NMOS that
+       hold vdd in power-down are now short and stacked or opened by a short series switch, the
+       PMOS that hold it are 0.18 um long, and the logic's core sits on a ground that en opens
+       (doc/power_down.md, doc/failures/pd-leakage.md). 0.520 uA, logic 0.083 uA (pd bench,
+       schematic with the extracted OTA, 0c27904).
+     - row pd_current at ff_hot; the pd_blocks bench splits the current by block
    * - D4
      - The whole-circuit run stops with 'timestep too small' at ff, -40 C, 1.32 V, dcin -0.3 FS,
        and at tt with a 45/55 clock of 2 ns edges through 1 kOhm.
@@ -183,10 +185,12 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - moderate
      - benches/switches.sp runs both integrators, a third OTA's CMFB and the DAC units under
        the real phases, and benches/switch_settle.py measures the voltage across each closed
-       switch. The DAC pair gates (2/4 um) and the bottom-plate shorts (20/40 and 28/56 um)
-       were widened. int2's short (114 ns) and the CMFB charge capacitors (148 ns, a tail of the
-       bias node, not the switch) still miss at ss_cold.
-     - rows switch_settle and switch_settle_crossings (open, in signoff/pending)
+       switch. The DAC pair gates (2/4 um) and int1's bottom-plate short (20/40 um) were
+       widened. int2's short missed through its reset summing switches, which carry the charge
+       while the integrator is reset, and the CMFB precharge to vcm through a mid-rail gate with
+       little drive at ss_cold: both widened in the third recorded attempt, slowest group
+       70.66 ns at ss_cold (doc/failures/switch-settle.md).
+     - rows switch_settle and switch_settle_crossings at every corner
    * - D8
      - No dc run raises en just after a falling clk edge.
      - minor

@@ -75,9 +75,9 @@ build/signoff/spandel/spec/dc/tt_dcin_0.5 doc/plots`).
 
 | item | state |
 |---|---|
-| power-down current | 1.46 uA at ff_hot against 1 uA, see doc/failures/pd-leakage.md |
+| power-down current | 0.520 uA at ff_hot against 1 uA (pd bench, schematic with the extracted OTA, 0c27904), see doc/power_down.md |
 | OTA1 slew rate | about 18 V/us differential (read off the int1_step waveform at tt) against the 40 V/us design target; settling still meets its row |
 | OTA gain | 52 to 55 dB at mid-swing against the 60 dB design target; every row of 50 dB is met |
 | int2 margin | 63.7 degrees in the ph1 hold network at ss_cold, above the 60 degree row and below the 70 degree design target; the dummy load on y2 in ph1 is not fitted |
-| layout | not drawn; the OTA is the first block to be laid out |
+| layout | only the OTA with its CMFB is drawn and extracted (doc/layout.md); every other block is simulated as its schematic |
 | model | DAC units, thresholds and kT/C only; finite gain, settling and OTA noise are not modelled yet |

@@ -34,16 +34,16 @@ Matched pairs are interdigitated ABBA in one row, so each half has its centroid 
 |---|---|
 | DRC, kit KLayout deck | zero errors |
 | LVS, netgen | matched |
-| pex, capacitance only | done, ota.wiring_fF = 1209 fF |
-| area | ota.area_um2 = 37951 um2 |
+| pex, capacitance only | done, ota.wiring_fF = 1253 fF |
+| area | ota.area_um2 = 39790 um2 |
 | fault tests/faults/ota_layout_crossed_pair.patch | lvs fails |
 
-All figures come from `signoff run signoff/ota.toml`. The row ota_alone_gain holds benches/ota_open.sp, the OTA alone on the extracted netlist with 2 pF on each output, DC feedback through 1 MH inductors, the input common mode at vdd/4 and ph1 held on.
+All figures come from `signoff run signoff/ota.toml` on the OTA of 66cfadd, with the CMFB precharge switches to vcm at 8/16 um. The row ota_alone_gain holds benches/ota_open.sp, the OTA alone on the extracted netlist with 2 pF on each output, DC feedback through 1 MH inductors, the input common mode at vdd/4 and ph1 held on.
 
 | Corner | gain_db | ugf_mhz | ota_ua |
 |---|---|---|---|
-| tt | 54.59 | 43.3 | 165.5 |
-| ss_cold | 55.35 | 49.2 | 148.1 |
-| ff_hot | 54.31 | 40.1 | 177.3 |
+| tt | 54.59 | 41.4 | 165.5 |
+| ss_cold | 55.35 | 47.9 | 148.1 |
+| ff_hot | 54.31 | 39.3 | 177.3 |
 
 The wire loads (cparasitic lines) were removed from the schematic when the layout existed, because the extracted netlist carries the drawn capacitance in their place. Magic numbers the extracted devices, so the CMFB capacitors carry no schematic names in build/extracted/ota.spice.
