@@ -1,7 +1,8 @@
 """Whole-circuit DC run: supply ramp, en, 96 codes after valid, and the loop model at the same input.
 
 Runs as a signoff command bench. Prints valid_us, code_error_pct, model_error_pct, y1_peak_v,
-y2_peak_v, cpu_s and the simulator's step counts. The clock's duty cycle, edge time and source
+y2_peak_v, cpu_s, the simulator's step counts and how often and how far the logic ran ahead of the
+analog time. The clock's duty cycle, edge time and source
 resistance can be set with the parameters duty, edge_ns and rclk.
 """
 
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from loop import Loop, weighted_mean  # noqa: E402
-from waves import crossings, read_wrdata, run_ngspice, run_statistics  # noqa: E402
+from waves import cosim_skews, crossings, read_wrdata, run_ngspice, run_statistics  # noqa: E402
 
 PERIOD = 1 / 2.816e6
 CODES = 96
@@ -30,6 +31,9 @@ DAC1 = [f"xcore.r{j}" for j in range(7)]
 SAVED = ["en", "clk_logic", "valid", "int_rst", "code0", "code1", "code2", "y1p", "y1n", "y2p", "y2n"] + THERM + DAC1
 # mid-ph2: ph2 starts a few ns after clk_logic falls and lasts about 165 ns
 MID_PH2 = 90e-9
+# the logic's lag behind the analog time after a rejected step, at most its own 10 ps output delay;
+# its inputs settle nanoseconds before the clk_logic edge that samples them
+COSIM_SKEW = 10e-12
 
 
 def en_phase(dcin, duty=0.5, edge=0.5e-9):
@@ -212,8 +216,10 @@ def main():
 
     path = folder / "dc.sp"
     path.write_text(deck(header, netlist, local_tops(folder), vdd, dcin, stop, clock))
-    cpu = run_ngspice(path, folder / "dc.log")
-    steps = run_statistics((folder / "dc.log").read_text())
+    cpu = run_ngspice(path, folder / "dc.log", cosim_skew=COSIM_SKEW)
+    log = (folder / "dc.log").read_text()
+    steps = run_statistics(log)
+    skews = cosim_skews(log)
     time, waves = read_wrdata(folder / "waves.txt", SAVED)
 
     en_rise = crossings(time, waves["en"], vdd / 2, rising=True)[0]
@@ -242,6 +248,8 @@ def main():
     print(f"time_points = {steps['accepted']}")
     print(f"rejected_points = {steps['rejected']}")
     print(f"newton_iterations = {steps['iterations']}")
+    print(f"cosim_reversals = {len(skews)}")
+    print(f"cosim_skew_ps = {max(skews, default=0) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -40,14 +40,35 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(deck, log):
-    """Run ngspice in batch on a deck in its own folder; fail on any error. Returns CPU seconds."""
+# d_cosim cannot take back a time step, so when ngspice rejects a step after the logic has run to
+# its end, Icarus stands a few ps ahead of the analog time until that catches up, and its shim
+# reports each such case as an error
+COSIM_REVERSAL = re.compile(
+    r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$", re.M)
+
+
+def cosim_skews(text):
+    """How far (s) the logic stood ahead of the analog time in each reversal that the log reports."""
+    return [float(ahead) - float(target) for ahead, target in COSIM_REVERSAL.findall(text)]
+
+
+def run_ngspice(deck, log, cosim_skew=None):
+    """Run ngspice in batch on a deck in its own folder; fail on any error. Returns CPU seconds.
+
+    With cosim_skew (s), a d_cosim time reversal up to that size is taken as the known lag of the
+    logic and not as an error; a larger one fails like any other error."""
     deck = Path(deck)
     start = child_cpu()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
     Path(log).write_text(text)
+    if cosim_skew is not None:
+        skews = cosim_skews(text)
+        if skews and max(skews) > cosim_skew:
+            raise RuntimeError(f"ngspice on {deck.name}: the logic ran {max(skews) * 1e12:.1f} ps "
+                               f"ahead of the analog time, over the {cosim_skew * 1e12:g} ps allowed")
+        text = COSIM_REVERSAL.sub("", text)
     if result.returncode != 0 or re.search(r"^\s*Error|fatal|aborted|doAnalyses: ", text, re.M | re.I):
         tail = "\n".join(text.splitlines()[-20:])
         raise RuntimeError(f"ngspice failed on {deck.name}:\n{tail}")

@@ -1,6 +1,9 @@
+import subprocess
+
 import numpy as np
 import pytest
 
+import waves
 from waves import crossings, read_wrdata
 
 
@@ -58,3 +61,40 @@ def test_run_statistics_missing_or_garbled(log):
     from waves import run_statistics
     with pytest.raises(ValueError):
         run_statistics(log)
+
+
+REVERSAL = "Error: time reversal (7.393681e-06->7.393677143e-06) in Icarus Shim VPI!\n"
+
+
+def fake_ngspice(monkeypatch, output):
+    def run(command, cwd, capture_output, text):
+        return subprocess.CompletedProcess(command, 0, stdout=output, stderr="")
+    monkeypatch.setattr(waves.subprocess, "run", run)
+
+
+def test_cosim_skews_reads_each_reversal():
+    skews = waves.cosim_skews("x\n" + REVERSAL + REVERSAL.replace("7.393677143", "7.393680"))
+    assert skews == pytest.approx([3.857e-12, 1e-12], abs=1e-16)
+
+
+def test_run_ngspice_takes_a_small_reversal(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Total iterations = 3\n" + REVERSAL)
+    waves.run_ngspice(tmp_path / "dc.sp", tmp_path / "dc.log", cosim_skew=10e-12)
+
+
+def test_run_ngspice_fails_a_large_reversal(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, REVERSAL.replace("7.393677143", "7.39367"))
+    with pytest.raises(RuntimeError, match="ahead of the analog time"):
+        waves.run_ngspice(tmp_path / "dc.sp", tmp_path / "dc.log", cosim_skew=10e-12)
+
+
+def test_run_ngspice_fails_a_reversal_unless_allowed(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, REVERSAL)
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        waves.run_ngspice(tmp_path / "dc.sp", tmp_path / "dc.log")
+
+
+def test_run_ngspice_fails_other_errors_beside_a_reversal(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, REVERSAL + "Error: no such vector y1p\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        waves.run_ngspice(tmp_path / "dc.sp", tmp_path / "dc.log", cosim_skew=10e-12)
