@@ -167,9 +167,12 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - serious
      - Newton diverged on the one 0.8 ns step that spanned a clock edge and overflowed in the
        PSP model, which has no voltage limiting. The dc bench now draws each ramp that it drives in
-       straight pieces (doc/failures/dc-clock-breakpoint.md). Both cases then finished (0.068 and
-       0.019 %FS, schematic OTA). The pd deck still stops at a clock edge.
-     - both cases in make crossings; pd_current (open)
+       straight pieces (doc/failures/dc-clock-breakpoint.md). Both cases then finished, on the
+       schematic OTA (0.068 and 0.019 %FS) and on the extracted OTA (0.068 and 0.0073 %FS,
+       make crossings on 0c27904). The power and pd decks draw their edges the same way
+       (doc/failures/power-bench-stop.md).
+     - dc_ff_cold_high and dc_tt_slow_clock in make crossings (doc/crossings.md); rows power and
+       pd_current
    * - D5
      - make test stopped on a fresh machine with no pytest.
      - moderate
@@ -206,7 +209,10 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - One dc run costs 1107 to 1218 CPU s; ngspice forces trtol to 1 with d_cosim.
      - moderate
      - set xtrtol=3 in the dc run, which also prints its time points and Newton iterations.
-       One run took 1215 to 1241 CPU s on the schematic OTA, still over its budget.
+       One run took 1215 to 1241 CPU s on the schematic OTA, still over its budget. After a
+       rejected step the logic in d_cosim can then stand up to 3.9 ps ahead of the analog time;
+       the dc run accepts up to 10 ps and prints the count
+       (doc/failures/dc-cosim-time-reversal.md).
      - doc/cpu.md (cpu_budget in signoff/pending)
    * - D11
      - README's figures did not name their run, and its table lacked rows.

@@ -79,3 +79,14 @@ dc bench on the schematic, with the pieced ramps, xtrtol 3 and the en phases of 
 | ss_cold, 85 C, 1.08 V, dcin -0.5 | 0.1458 | 1.7930 | 0.1944 | 0 | 0.3446, 0.2478 | 43,566 | 1352 |
 
 At dcin 0.5 en rises 1 ns after a falling clk edge, the latest phase for the clock gate.
+
+## Runs with the extracted OTA
+Both recorded cases were run again in `make crossings` on 0c27904, with the extracted OTA, the
+power-down rework and the switch sizes of doc/failures/switch-settle.md:
+
+| case | codes error (%FS) | valid (us) | model error (%FS) | DWA errors | time points | CPU (s) |
+|---|---|---|---|---|---|---|
+| ff_hot, -40 C, 1.32 V, dcin -0.3 | 0.068 | 1.7535 | 0.1215 | 0 | 42,162 | 1496 |
+| tt, dcin 0.05, 45/55 clock, 2 ns, 1 kOhm | 0.0073 | 1.7026 | 0.0243 | 0 | 41,705 | 1488 |
+
+Both ran to the end. The CPU times were taken with eleven simulations sharing eight cores.
