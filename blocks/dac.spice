@@ -19,16 +19,18 @@ xi1 d db vdd vss dac_inv
 xi2 db dd vdd vss dac_inv
 
 * p side: vdd when d is high
+* the plate holds its rail against the off pair short, which leaks about 30 nA at ff and 85 C; at
+* 1.08 V the 0.5 um nmos stack left 67 uV, over 14 bits, so the nmos are 1 um
 xp1 bp_x db vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp2 bp ph2db bp_x vdd sg13_lv_pmos w=1u l=0.13u
-xn1 bp_y db vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn2 bp ph2d bp_y vss sg13_lv_nmos w=0.5u l=0.13u
+xn1 bp_y db vss vss sg13_lv_nmos w=1u l=0.13u
+xn2 bp ph2d bp_y vss sg13_lv_nmos w=1u l=0.13u
 
 * n side: vss when d is high
 xp3 bn_x dd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp4 bn ph2db bn_x vdd sg13_lv_pmos w=1u l=0.13u
-xn3 bn_y dd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn4 bn ph2d bn_y vss sg13_lv_nmos w=0.5u l=0.13u
+xn3 bn_y dd vss vss sg13_lv_nmos w=1u l=0.13u
+xn4 bn ph2d bn_y vss sg13_lv_nmos w=1u l=0.13u
 
 * pair short, twice the first cut: 1/2 um took 117 ns to 14 bits at mid-rail at ss_cold
 xs1 bp ph1d bn vss sg13_lv_nmos w=2u l=0.13u

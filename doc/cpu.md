@@ -3,24 +3,25 @@
 ## Devices
 
 Counted by benches/device_count.py through the subcircuit hierarchy of blocks/ and top/ (kit MOS
-instances; capacitors, resistors and wire loads are not counted).
+instances; capacitors, resistors and wire loads are not counted), on 64e7b5a; the logic with the
+kit's standard-cell netlist.
 
 | block | transistors | instances in the modulator |
 |---|---|---|
-| ota | 39 | 2 |
-| int1, int2 (each: ota, switches, dac) | 153 | 1 each |
+| ota | 41 | 2 |
+| int1, int2 (each: ota, switches, dac) | 155 | 1 each |
 | dac | 98 | 2 (inside int1 and int2) |
 | comparator | 39 | 7 |
 | ladder | 3 (and 28 rppd units) | 1 |
 | quantizer (ladder and comparators) | 276 | 1 |
 | rotator | 90 | 1 |
-| clkgen | 86 | 1 |
-| bias | 12 | 1 |
+| clkgen | 106 | 1 |
+| bias | 13 | 1 |
 | reset drivers | 6 | 1 |
-| analog core (spandel_core) | 776 | |
+| analog core (spandel_core) | 801 | |
 | d_cosim output drivers of the logic | 32 | |
-| whole circuit in the dc bench | 808 | against the 850 cap |
-| logic as standard cells (57 cells) | 634 | power and pd benches only |
+| whole circuit in the dc bench | 833 | against the 850 cap |
+| logic as standard cells (69 cells and the core's footer) | 687 | power and pd benches only |
 
 ## CPU time
 

@@ -44,3 +44,13 @@ ss_cold. With the short back at 28/56 um (attempt 3 otherwise) int2's short took
 The sizes of attempt 3 are in top/int2.spice and blocks/ota.spice. The OTA was redrawn
 (`make layout`) and `signoff run signoff/ota.toml` passed with the wider switches (area
 39,790 um2).
+
+## DAC plates at ff, 85 C, 1.08 V
+`make crossings` on 4754d70 found the DAC bottom plates of both integrators never within 14 bits of
+their rail in ph2 at ff, 85 C, 1.08 V, so the bench counted the whole 168 ns phase. This is not a
+settling tail. The plate on vss stood 66.9 uV above it, against 65.9 uV allowed, because the off
+pair short (2/4 um) leaks about 30 nA from the other plate, which stands at vdd, through the two
+0.5 um NMOS in series that hold the plate. The plate on vdd stood 58 uV below it. The NMOS of each
+plate drive are now 1 um. At that crossing the DAC groups then took 57.85 and 55.67 ns (switches
+bench, ff_hot with `--at temp=85 --at vdd=1.08`). The row switch_settle_crossings holds this case
+in CI.
