@@ -192,7 +192,9 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
        widened. int2's short missed through its reset summing switches, which carry the charge
        while the integrator is reset, and the CMFB precharge to vcm through a mid-rail gate with
        little drive at ss_cold: both widened in the third recorded attempt, slowest group
-       70.66 ns at ss_cold (doc/failures/switch-settle.md).
+       70.66 ns at ss_cold. The crossings then found the DAC plates held 1 uV outside 14 bits at
+       ff, 85 C, 1.08 V by the leakage of the off pair short, and the plate NMOS went to 1 um
+       (57.85 ns there, doc/failures/switch-settle.md).
      - rows switch_settle and switch_settle_crossings at every corner
    * - D8
      - No dc run raises en just after a falling clk edge.

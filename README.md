@@ -25,40 +25,49 @@ through data-weighted averaging. The first integrator's OTA with its CMFB is dra
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/spandel.toml` on commit d8f0231 in a
-clean clone (int1_ac, int2_ac, int1_step, quantizer, model) and from `signoff sim` runs of the same
-commit (the crossing rows, clkgen, pd). "Extracted" is the OTA's extracted netlist (C only) inside
-the schematic of the rest; "schematic" is the transistor netlist with estimated wire loads; "model"
-is the loop model of model/loop.py fed by block simulations. The whole-circuit rows (function_tt,
-dc_error, wake, model_match, dwa) and power on this revision had not finished when this was
-written; the figures of the previous revision (schematic OTA, Cf1 = 28 Cu) were 0.134 %FS at tt,
-1.88 us, 0.21 %FS and 0.50 mW.
+The figures below come from the CI run of `signoff run signoff/spandel.toml` and
+`signoff run signoff/ota.toml` on commit d6097f3 in a clean clone, which ended in SIGNOFF PASS for
+both. Each is the worst value at its corner, over the mismatch draws, DC inputs or crossings that
+the row names. "Extracted" is the OTA's extracted netlist (capacitance only) inside the schematic
+of the rest, "schematic" is the transistor netlist with estimated wire loads, and "model" is the
+loop model of model/loop.py fed by block simulations at the same corner and draw.
 
-| row | limit | tt | ss_cold | ff_hot | source, run |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| sndr (10 draws, -6 dBFS) | >= 78 dB | 84.03 | 84.13 | 83.98 | model, CI run |
-| sndr_stretch | >= 84 dB | met | met | missed (83.98) | model, CI run |
-| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.088 | 0.073 | 0.111 | schematic, quantizer, CI run |
-| quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic, quantizer, CI run |
-| threshold_memory (own row) | <= 0.05 LSB | 0.002 | | | schematic, quantizer with prior 2 LSB, signoff sim |
-| ota1_gain | >= 50 dB | 54.67 | 55.40 | 54.44 | extracted, int1_ac, CI run |
-| ota1_pm | >= 60 deg | 87.6 | 80.1 | 85.2 | extracted, int1_ac (worse of ph1 and ph2 networks), CI run |
-| ota1_cm_pm | >= 45 deg | 95.7 | 96.3 | 95.0 | extracted, int1_ac, CI run |
-| ota2_pm | >= 60 deg | 71.7 | 65.2 | 69.9 | extracted, int2_ac, CI run |
-| ota2_cm_pm | >= 45 deg | 90.7 | 91.8 | 92.6 | extracted, int2_ac, CI run |
-| int1_settle (8/7 FS step) | <= 150 ns | 67.0 | 75.0 | 62.6 | extracted, int1_step, CI run |
-| OTA rows at the 12 crossings (own rows) | as above | worst: gain 52.34 dB, pm 80.1, cm pm 86.3, ota2 pm 65.2, settle 85.3 ns | | | extracted, signoff sim of d8f0231 |
-| ota_alone_gain (signoff/ota.toml) | >= 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone, ota_open |
-| nonoverlap, nonoverlap_12 (and crossings) | 3 to 12 ns | met | met | met | schematic, clkgen, signoff sim |
-| phase_delay_crossings (own row) | 1 to 4 ns | | 4.14 at 85 C, 1.08 V (not met) | | schematic, clkgen, signoff sim |
-| switch_settle (own row) | <= 100 ns | | 148 (not met) | | schematic, switches, signoff sim before the OTA change |
-| pd_current | <= 1 uA | | | run stops (not met) | schematic, pd, signoff sim of d8f0231 |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknown, 0 violations, slack >= 0 | | | | Icarus and OpenROAD: not finished in the CI run when this was written |
+| sndr (10 draws, -6 dBFS) | >= 78 dB | 83.99 | 84.17 | 83.88 | model |
+| sndr_stretch | >= 84 dB | missed (83.99) | met (84.17) | missed (83.88) | model, stretch row |
+| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.099 | 0.081 | 0.124 | schematic |
+| quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic |
+| threshold_memory (project row) | <= 0.05 LSB | 0.002 | 0.033 | 0 | schematic |
+| ota1_gain | >= 50 dB | 54.67 | 55.40 | 54.43 | extracted |
+| ota1_pm (worse of the ph1 and ph2 networks) | >= 60 deg | 87.1 | 83.8 | 84.8 | extracted |
+| ota1_cm_pm | >= 45 deg | 95.5 | 97.5 | 94.9 | extracted |
+| ota2_pm | >= 60 deg | 70.1 | 71.4 | 68.2 | extracted |
+| ota2_cm_pm | >= 45 deg | 92.5 | 90.1 | 92.5 | extracted |
+| int1_settle (8/7 FS step) | <= 150 ns | 64.7 | 74.8 | 61.6 | extracted |
+| OTA rows at the four supply and temperature crossings (project rows) | as above | gain 52.53, pm 86.1, ota2 pm 69.2, settle 71.9 ns | gain 52.34, pm 83.8, ota2 pm 70.4, settle 82.1 ns | gain 52.72, pm 84.8, ota2 pm 68.2, settle 62.5 ns | extracted |
+| ota1_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.400, 0.370 and 0.430 V | 0.587, 0.381, 0.606 | 0.591, 0.379, 0.604 | 0.613, 0.385, 0.613 | extracted |
+| ota2_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.378, 0.350 and 0.406 V | 0.664, 0.473, 0.691 | 0.653, 0.472, 0.687 | 0.698, 0.476, 0.698 | extracted |
+| ota_alone_gain (signoff/ota.toml) | >= 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone |
+| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 4.82 to 8.29 | 5.84 to 10.73 | 3.99 to 6.51 | schematic |
+| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.55 to 2.60 | 1.79 to 3.18 | 1.33 to 2.13 | schematic |
+| switch_settle, with crossings (project rows) | <= 100 ns | 53.0 | 69.95 | 57.85 | schematic |
+| function_tt (dcin -0.5, 0.05, 0.5) | <= 1 %FS | 0.097 | | | schematic |
+| dc_error | <= 1 %FS | 0.097 | 0.073 | 0.122 | schematic |
+| model_match | <= 0.5 %FS | 0.146 | 0.097 | 0.146 | schematic against the model |
+| wake | <= 5 us | 1.953 | 1.953 | 1.952 | schematic |
+| wake_stretch | <= 2 us | 1.953 | 1.953 | 1.952 | schematic, stretch row |
+| dwa (project row) | 0 cycles | 0 | 0 | 0 | schematic |
+| power | <= 0.9 mW | 0.541 | | | schematic, logic as standard cells |
+| pd_current | <= 1 uA | | | 0.520 (logic 0.083) | schematic, logic as standard cells |
+| logic_bench, logic_reset | 0 failures | 0 | | | Icarus |
+| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, its own Liberty corners |
 
 The OTA's drawing passes DRC (kit deck, zero errors) and LVS (43 devices, 13 ports), with
-1209 fF of extracted wiring capacitance on 37,951 um2 (`signoff run signoff/ota.toml`, SIGNOFF
-PASS in the CI run). Rows that are not met, and every part of the specification that is not built
-yet, are listed in signoff/pending, which CI prints.
+1253 fF of extracted wiring capacitance on 39,790 um2. The shortest bench of every block was also
+run at the crossings of the supply, temperature and passive corners, and the whole circuit at
+ss, 85 C, 1.08 V and in two clock cases (doc/crossings.md). Rows that are not met, and every part
+of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## Using it
 
@@ -71,9 +80,8 @@ fresh machine:
     make test     # what CI runs: Python packages, logic, layout, then the pytest suite
 
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending; the previous revision's run took 66 to 68
-minutes on 8 cores (about 380 CPU minutes, doc/cpu.md), and this one's is longer, with the
-extracted OTA, the crossing rows and the switch bench. Only a last line of SIGNOFF PASS from
+configuration in signoff/ and prints signoff/pending. The run of d6097f3 took 77 minutes on 8
+cores and 469 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | target | what it does |
@@ -84,7 +92,7 @@ extracted OTA, the crossing rows and the switch bench. Only a last line of SIGNO
 | `make logic-test` | logic testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic |
 | `make layout` | draws the OTA with its CMFB (build/layout/ota.gds) from layout/ota.tcl and the OTA's schematic |
-| `make crossings` | the shortest bench of each block at six crossings of the ranges, outside CI, written to doc/crossings.md |
+| `make crossings` | the shortest bench of each block at six crossings of the ranges and three whole-circuit cases, outside CI, written to doc/crossings.md |
 
 ## Files
 

@@ -61,3 +61,20 @@ schematic, one core). The CI run of commit d8f0231 began at 18:22 on a machine s
 simulations; its dc runs had not finished at 19:30, so its wall time and CPU minutes are not
 recorded here. The dc run now sets `set xtrtol=3` and draws its ramps in pieces; two such runs on the
 schematic OTA took 1215 and 1241 CPU s (42,074 and 43,071 time points).
+
+## CI run of d6097f3
+
+`.ci/run` in a clean clone with an empty HOME, timed by /usr/bin/time: 76 min 47 s of wall time and
+469 CPU minutes (28,024 s user, 97 s system), ending in SIGNOFF PASS for both configurations. The
+machine's eight cores were shared with the block runs of `make crossings` at nice 15 for the whole
+run, so the wall time is somewhat longer than on an idle machine; their CPU time is not in the
+figure. The nine dc runs of the extracted-OTA circuit took these CPU times:
+
+| corner | dcin -0.5 | dcin 0.05 | dcin 0.5 | time points |
+|---|---|---|---|---|
+| tt | 1511 s | 1491 s | 1512 s | 43,409 to 44,034 |
+| ss_cold | 1627 s | 1755 s | 1645 s | 44,916 to 45,413 |
+| ff_hot | 1429 s | 1427 s | 1283 s | 41,502 to 42,259 |
+
+None of them reported a d_cosim time reversal. One dc run at ss_cold is still 2.7 to 2.9 times its
+budget of 600 CPU s, and CI 2.6 times its 180 CPU minutes, which signoff/pending records.
