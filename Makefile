@@ -49,17 +49,18 @@ WHOLE_CASES := dc_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 crossings: rtl layout $(PYTHON_DEPS)
 	rm -rf build/crossings build/crossings*.status
 	mkdir -p build/crossings
+	commit=$$(git rev-parse --short HEAD); \
 	for case in $(WHOLE_CASES); do \
 	  name=$${case%%:*}; arguments=$$(echo $${case#*:} | tr + ' '); \
 	  ( $(SIGNOFF) sim $(CROSSING_CONFIG) dc --samples 0 -j 3 $$arguments \
 	      --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
-	    echo "$$name: exit $$? ($$arguments)" >> build/crossings-dc.status ) & \
+	    echo "$$name: exit $$? ($$arguments) on $$commit" >> build/crossings-dc.status ) & \
 	done; \
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; arguments=$$(echo $${crossing#*:} | tr + ' '); \
 	  ( $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j 1 $$arguments \
 	      --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
-	    echo "$$name: exit $$? ($$arguments)" >> build/crossings-blocks.status ) & \
+	    echo "$$name: exit $$? ($$arguments) on $$commit" >> build/crossings-blocks.status ) & \
 	done; \
 	wait
 	for crossing in $(CROSSINGS); do grep "^$${crossing%%:*}:" build/crossings-blocks.status; done \

@@ -1,14 +1,15 @@
 """Write doc/crossings.md from the tables of the make crossings runs.
 
 Usage: python3 benches/crossings_doc.py RUNS_FOLDER STATUS_FILE > doc/crossings.md
-STATUS_FILE has one line a crossing, 'NAME: exit CODE (ARGUMENTS)', as make crossings writes it.
+STATUS_FILE has one line a case, 'NAME: exit CODE (ARGUMENTS) on COMMIT', as make crossings writes
+it; the commit is the one checked out when the case started.
 """
 
 import re
 import sys
 from pathlib import Path
 
-STATUS = re.compile(r"^(?P<name>[a-z0-9_]+): exit (?P<code>\d+) \((?P<arguments>.*)\)$")
+STATUS = re.compile(r"^(?P<name>[a-z0-9_]+): exit (?P<code>\d+) \((?P<arguments>.*)\) on (?P<commit>[0-9a-f]{7,40})$")
 
 
 def read_status(path):
@@ -19,13 +20,13 @@ def read_status(path):
         match = STATUS.match(line)
         if not match:
             raise ValueError(f"{path}: unreadable status line {line!r}")
-        entries.append((match["name"], int(match["code"]), match["arguments"]))
+        entries.append((match["name"], int(match["code"]), match["arguments"], match["commit"]))
     if not entries:
         raise ValueError(f"{path}: no crossing was run")
     return entries
 
 
-def section(folder, name, code, arguments):
+def section(folder, name, code, arguments, commit):
     table = Path(folder) / name / "spec" / "table.md"
     if not table.exists():
         raise FileNotFoundError(f"{table} is missing: the {name} run left no table")
@@ -33,7 +34,7 @@ def section(folder, name, code, arguments):
     if rows.count("\n") < 2:
         raise ValueError(f"{table} holds no row")
     verdict = "finished" if code == 0 else f"exited with {code}"
-    return (f"## {name}\n\n`signoff sim benches/crossings.toml ... {arguments}`, {verdict}. "
+    return (f"## {name}\n\n`signoff sim benches/crossings.toml ... {arguments}` on {commit}, {verdict}. "
             f"Schematic unless a row says otherwise.\n\n{rows}\n")
 
 
@@ -49,8 +50,8 @@ def document(folder, status):
              "ota1_swing and ota1_swing_high print as missed against limits that are not set for "
              "that supply, and the run exits with 1. CI holds each of those rows at its own "
              "supply, at both temperatures and every corner.\n"]
-    for name, code, arguments in read_status(status):
-        parts.append(section(folder, name, code, arguments))
+    for name, code, arguments, commit in read_status(status):
+        parts.append(section(folder, name, code, arguments, commit))
     return "\n".join(parts)
 
 
