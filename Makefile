@@ -42,6 +42,8 @@ CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	ss_rc_fast:--corner+ss_cold_rc_fast \
 	ff_rc_slow:--corner+ff_hot_rc_slow
 CROSSING_BENCHES := clkgen switches ota_swing int1_ac int2_ac int1_step quantizer
+# the thresholds again with 30 samples at ff, 85 C, 1.08 V, where 2 samples put thr7 at -0.252 LSB
+THRESHOLD_CASES := q30_ff_hot_low:--samples+30+--corner+ff_hot+--at+vdd=1.08
 WHOLE_CASES := dc_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	dc_ff_cold_high:--corner+ff_hot+--at+temp=-40+--at+vdd=1.32+--at+dcin=-0.3 \
 	dc_tt_slow_clock:--corner+tt+--at+duty=0.45+--at+edge_ns=2+--at+rclk=1000+--at+dcin=0.05
@@ -56,6 +58,12 @@ crossings: rtl layout $(PYTHON_DEPS)
 	      --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
 	    echo "$$name: exit $$? ($$arguments) on $$commit" >> build/crossings-dc.status ) & \
 	done; \
+	for case in $(THRESHOLD_CASES); do \
+	  name=$${case%%:*}; arguments=$$(echo $${case#*:} | tr + ' '); \
+	  ( $(SIGNOFF) sim $(CROSSING_CONFIG) quantizer -j 2 $$arguments \
+	      --out build/crossings/$$name > build/crossings-$$name.log 2>&1; \
+	    echo "$$name: exit $$? ($$arguments) on $$commit" >> build/crossings-q30.status ) & \
+	done; \
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; arguments=$$(echo $${crossing#*:} | tr + ' '); \
 	  ( $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 2 -j 1 $$arguments \
@@ -65,5 +73,6 @@ crossings: rtl layout $(PYTHON_DEPS)
 	wait
 	for crossing in $(CROSSINGS); do grep "^$${crossing%%:*}:" build/crossings-blocks.status; done \
 	  > build/crossings.status
+	cat build/crossings-q30.status >> build/crossings.status
 	sort build/crossings-dc.status >> build/crossings.status
 	$(PYTHON) benches/crossings_doc.py build/crossings build/crossings.status > doc/crossings.md
