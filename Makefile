@@ -42,8 +42,11 @@ CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	ss_rc_fast:--corner+ss_cold_rc_fast \
 	ff_rc_slow:--corner+ff_hot_rc_slow
 CROSSING_BENCHES := clkgen switches ota_swing int1_ac int2_ac int1_step quantizer
-# the thresholds again with 30 samples at ff, 85 C, 1.08 V, where 2 samples put thr7 at -0.252 LSB
-THRESHOLD_CASES := q30_ff_hot_low:--samples+30+--corner+ff_hot+--at+vdd=1.08
+# the thresholds again with 30 samples where 2 samples put thr7 at -0.252 LSB (ff, 85 C, 1.08 V)
+# or gave two equal figures, which signoff does not take as a measurement
+THRESHOLD_CASES := q30_ff_hot_low:--samples+30+--corner+ff_hot+--at+vdd=1.08 \
+	q30_ff_cold_high:--samples+30+--corner+ff_hot+--at+temp=-40 \
+	q30_ff_rc_slow:--samples+30+--corner+ff_hot_rc_slow
 WHOLE_CASES := dc_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	dc_ff_cold_high:--corner+ff_hot+--at+temp=-40+--at+vdd=1.32+--at+dcin=-0.3 \
 	dc_tt_slow_clock:--corner+tt+--at+duty=0.45+--at+edge_ns=2+--at+rclk=1000+--at+dcin=0.05

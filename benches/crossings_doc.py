@@ -43,7 +43,7 @@ def document(folder, status):
              "Written by benches/crossings_doc.py from the tables of `make crossings` "
              "(build/crossings); do not edit by hand. The first sections are one condition each, with "
              "the shortest bench of every block, where the thresholds take 2 mismatch samples. The "
-             "section named q30_ runs the quantizer again with 30 samples, and the sections named dc_ "
+             "sections named q30_ run the quantizer again with 30 samples, and the sections named dc_ "
              "are whole-circuit runs of the dc bench. A mean +- 3 sigma from 2 samples is a rough "
              "figure, so a threshold row is judged by the 30-sample run where there is one.\n",
              "signoff sim judges every row of a bench at the condition that it is given. The "
