@@ -5,7 +5,7 @@ rclk clks clk 50
 ven ens 0 pwl(0 0 1.03u 0 1.0305u {vdd})
 ren ens en 50
 x1 clk en ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat latb clk_logic vdd 0 clkgen
-* loads as the modulator gives them
+* loads as the modulator gives them: wiring
 cl1 ph1 0 300f
 cl2 ph2 0 300f
 cl3 ph1d 0 300f
@@ -16,6 +16,17 @@ cl7 ph1b 0 100f
 cl8 ph2b 0 100f
 cl9 ph1db 0 300f
 cl10 ph2db 0 300f
+* and the switch gates on each phase, summed over int1, int2, both otas, 14 dac units and the
+* comparators (drain, source and bulk on the rail that turns each off)
+xgph1 0 ph1 0 0 sg13_lv_nmos w=40u l=0.13u
+xgph1b vdd ph1b vdd vdd sg13_lv_pmos w=32u l=0.13u
+xgph1d 0 ph1d 0 0 sg13_lv_nmos w=109.2u l=0.13u
+xgph1db vdd ph1db vdd vdd sg13_lv_pmos w=189u l=0.13u
+xgph2 0 ph2 0 0 sg13_lv_nmos w=72u l=0.13u
+xgph2b vdd ph2b vdd vdd sg13_lv_pmos w=64u l=0.13u
+xgph2d 0 ph2d 0 0 sg13_lv_nmos w=104u l=0.13u
+xgph2db vdd ph2db vdd vdd sg13_lv_pmos w=180u l=0.13u
+xglat 0 lat 0 0 sg13_lv_nmos w=21u l=0.13u
 .control
 tran 0.05n 3u
 let half = v(vdd)[0]/2

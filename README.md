@@ -49,8 +49,8 @@ loop model of model/loop.py fed by block simulations at the same corner and draw
 | ota1_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.400, 0.370 and 0.430 V | 0.587, 0.381, 0.606 | 0.591, 0.379, 0.604 | 0.613, 0.385, 0.613 | extracted |
 | ota2_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.378, 0.350 and 0.406 V | 0.664, 0.473, 0.691 | 0.653, 0.472, 0.687 | 0.698, 0.476, 0.698 | extracted |
 | ota_alone_gain (signoff/ota.toml) | >= 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone |
-| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 4.82 to 8.29 | 5.84 to 10.73 | 3.99 to 6.51 | schematic |
-| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.55 to 2.60 | 1.79 to 3.18 | 1.33 to 2.13 | schematic |
+| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.41 to 9.35 | 6.51 to 11.98 | 4.51 to 7.42 | schematic, clkgen with the phase gate loads, signoff sim after d6097f3 |
+| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.95 to 3.22 | 2.24 to 3.91 | 1.68 to 2.67 | schematic, as above |
 | switch_settle, with crossings (project rows) | <= 100 ns | 53.0 | 69.95 | 57.85 | schematic |
 | function_tt (dcin -0.5, 0.05, 0.5) | <= 1 %FS | 0.097 | | | schematic |
 | dc_error | <= 1 %FS | 0.097 | 0.073 | 0.122 | schematic |
