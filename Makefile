@@ -15,6 +15,7 @@ $(PYTHON_DEPS): requirements.txt
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/doc.mk
 
 # whole circuit on transistors at the typical corner, the three DC inputs
 modulator: rtl layout $(PYTHON_DEPS)

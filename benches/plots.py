@@ -1,8 +1,7 @@
-"""Datasheet plots: the whole-circuit dc run (schematic) and the model spectrum at -6 dBFS.
+"""Datasheet plots from a dc bench run folder (one holding waves.txt) and from the loop model,
+with the DAC units and thresholds of a model bench run's log where one is given.
 
-Usage: python3 benches/plots.py DC_RUN_FOLDER OUTPUT_FOLDER
-DC_RUN_FOLDER is a folder of the dc bench holding waves.txt (for example
-build/signoff/spandel/spec/dc/tt_dcin_0.5).
+Usage: python3 benches/plots.py DC_RUN_FOLDER OUTPUT_FOLDER [MODEL_LOG]
 """
 
 import sys
@@ -18,16 +17,38 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from dc import SAVED  # noqa: E402
-from loop import Loop, code_value  # noqa: E402
+from loop import Loop, code_value, sndr_db  # noqa: E402
 from waves import crossings, read_wrdata  # noqa: E402
 
+WAKE_BEFORE = 0.3e-6
+WAKE_AFTER = 1.0e-6
 
-def dc_run(folder, output):
+
+def read_run(folder):
     time, waves = read_wrdata(Path(folder) / "waves.txt", SAVED)
     vdd = float(np.max(waves["valid"]))
+    if vdd < 1.0:
+        raise ValueError(f"{folder}: valid never reached a logic high")
+    return time, waves, vdd
+
+
+def first_crossing(time, values, level, rising, name):
+    found = crossings(time, values, level, rising=rising)
+    if len(found) == 0:
+        raise ValueError(f"{name} never {'rose' if rising else 'fell'}")
+    return found[0]
+
+
+def codes_at_edges(time, waves, vdd):
     edges = crossings(time, waves["clk_logic"], vdd / 2, rising=True)
     index = np.clip(np.searchsorted(time, edges) - 1, 0, len(time) - 1)
     codes = sum(((waves[f"code{b}"][index] > vdd / 2).astype(int) << b) for b in range(3))
+    return edges, codes
+
+
+def dc_run(folder, output):
+    time, waves, vdd = read_run(folder)
+    edges, codes = codes_at_edges(time, waves, vdd)
 
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     axes[0].plot(time * 1e6, waves["y1p"] - waves["y1n"], lw=0.6, label="y1")
@@ -39,15 +60,71 @@ def dc_run(folder, output):
     axes[1].set_ylabel("code")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="lower right")
-    figure.suptitle(f"Whole circuit, schematic, {Path(folder).name}", fontsize=9)
+    figure.suptitle(f"Whole circuit, extracted OTA, {Path(folder).name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(output) / "dc_run.png", dpi=90)
+    plt.close(figure)
 
 
-def spectrum(output, cycles=2 ** 16, tone=61):
-    loop = Loop()
+def wake_up(folder, output):
+    time, waves, vdd = read_run(folder)
+    half = vdd / 2
+    en_rise = first_crossing(time, waves["en"], half, True, "en")
+    release = first_crossing(time, waves["int_rst"], half, False, "int_rst")
+    valid = first_crossing(time, waves["valid"], half, True, "valid")
+    shown = (time > en_rise - WAKE_BEFORE) & (time < valid + WAKE_AFTER)
+    since = (time[shown] - en_rise) * 1e6
+
+    # logic levels stacked 1.5 V apart so that every edge can be read
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
+                                gridspec_kw={"height_ratios": [3, 2]})
+    for offset, name in enumerate(["valid", "int_rst", "clk_logic", "en"]):
+        axes[0].plot(since, waves[name][shown] + 1.5 * offset, lw=0.8)
+        axes[0].text(since[0], 1.5 * offset + 0.2, name, fontsize=8)
+    for moment, label in [(release, "release"), (valid, "valid")]:
+        for axis in axes:
+            axis.axvline((moment - en_rise) * 1e6, color="gray", lw=0.6, ls="--")
+        axes[0].text((moment - en_rise) * 1e6, 6.1, f" {label} {(moment - en_rise) * 1e6:.3f} us",
+                     fontsize=8)
+    axes[0].set_yticks([])
+    axes[0].set_ylim(-0.3, 6.6)
+    axes[1].plot(since, (waves["y1p"] - waves["y1n"])[shown], lw=0.6, label="y1")
+    axes[1].plot(since, (waves["y2p"] - waves["y2n"])[shown], lw=0.6, label="y2")
+    axes[1].set_ylabel("differential (V)")
+    axes[1].set_xlabel("time after en (us)")
+    axes[1].legend(loc="lower left", fontsize=8)
+    figure.suptitle(f"Wake-up, whole circuit, extracted OTA, {Path(folder).name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(output) / "wake_up.png", dpi=90)
+    plt.close(figure)
+
+
+def model_parameters(log):
+    """DAC1 unit weights and threshold errors (LSB) that a model bench run printed."""
+    text = Path(log).read_text()
+    found = {}
+    for name in ("dac1_units", "threshold_errors_lsb"):
+        lines = [line for line in text.splitlines() if line.startswith(name + ":")]
+        if len(lines) != 1:
+            raise ValueError(f"{log}: {name} printed {len(lines)} times, expected once")
+        found[name] = np.array([float(value) for value in lines[0].split(":", 1)[1].split()])
+        if len(found[name]) != 7:
+            raise ValueError(f"{log}: {name} has {len(found[name])} values, expected 7")
+    return found["dac1_units"], found["threshold_errors_lsb"]
+
+
+def spectrum(output, model_log=None, cycles=2 ** 16, tone=61):
+    # tt: 1.2 V and 27 C, as the model bench runs it there
+    if model_log:
+        units, thresholds = model_parameters(model_log)
+        loop = Loop(vdd=1.2, dac1_units=units, threshold_errors=thresholds, temperature=300.15)
+        blocks = f"DAC1 units and thresholds of {Path(model_log).parent.name}"
+    else:
+        loop = Loop(vdd=1.2, temperature=300.15)
+        blocks = "ideal blocks"
     signal = 0.5 * loop.vdd * np.sin(2 * np.pi * tone * np.arange(cycles) / cycles)
     codes, _, _ = loop.run(signal)
+    sndr = sndr_db(codes, cycles / tone, cycles // (2 * 64))
     values = code_value(codes)
     window = np.hanning(cycles)
     power = np.abs(np.fft.rfft(values * window)) ** 2
@@ -59,13 +136,17 @@ def spectrum(output, cycles=2 ** 16, tone=61):
     axis.axvline(22e3, color="gray", lw=0.8, ls="--")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dB relative to the tone")
-    axis.set_title("Loop model, ideal blocks, -6 dBFS at 2.62 kHz, 2^16 cycles, tt", fontsize=9)
+    axis.set_title(f"Loop model, {blocks}\n-6 dBFS at 2.62 kHz, 2^16 cycles, SNDR {sndr:.2f} dB",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(output) / "model_spectrum.png", dpi=90)
+    plt.close(figure)
+    print(f"model_spectrum: {blocks}, sndr_db = {sndr:.2f}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plots.py DC_RUN_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plots.py DC_RUN_FOLDER OUTPUT_FOLDER [MODEL_LOG]")
     dc_run(sys.argv[1], sys.argv[2])
-    spectrum(sys.argv[2])
+    wake_up(sys.argv[1], sys.argv[2])
+    spectrum(sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else None)

@@ -30,12 +30,15 @@ The figures below come from the CI run of `signoff run signoff/spandel.toml` and
 both. Each is the worst value at its corner, over the mismatch draws, DC inputs or crossings that
 the row names. "Extracted" is the OTA's extracted netlist (capacitance only) inside the schematic
 of the rest, "schematic" is the transistor netlist with estimated wire loads, and "model" is the
-loop model of model/loop.py fed by block simulations at the same corner and draw.
+loop model of model/loop.py fed by block simulations at the same corner and draw. The model does
+not yet hold finite gain, settling, slewing or OTA noise, so no stretch figure is claimed.
+doc/datasheet.md gives every row with the run that made it, the OTA's schematic and extracted
+figures side by side, and the main curves.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | sndr (10 draws, -6 dBFS) | >= 78 dB | 83.99 | 84.17 | 83.88 | model |
-| sndr_stretch | >= 84 dB | missed (83.99) | met (84.17) | missed (83.88) | model, stretch row |
+| sndr_stretch | >= 84 dB | 83.99, missed | 84.17, printed as met, not claimed | 83.88, missed | model, stretch row |
 | thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.099 | 0.081 | 0.124 | schematic |
 | quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic |
 | threshold_memory (project row) | <= 0.05 LSB | 0.002 | 0.033 | 0 | schematic |
@@ -49,7 +52,7 @@ loop model of model/loop.py fed by block simulations at the same corner and draw
 | ota1_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.400, 0.370 and 0.430 V | 0.587, 0.381, 0.606 | 0.591, 0.379, 0.604 | 0.613, 0.385, 0.613 | extracted |
 | ota2_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.378, 0.350 and 0.406 V | 0.664, 0.473, 0.691 | 0.653, 0.472, 0.687 | 0.698, 0.476, 0.698 | extracted |
 | ota_alone_gain (signoff/ota.toml) | >= 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone |
-| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.41 to 9.35 | 6.51 to 11.98 | 4.51 to 7.42 | schematic, clkgen with the phase gate loads, signoff sim after d6097f3 |
+| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.41 to 9.35 | 6.51 to 11.98 | 4.51 to 7.42 | schematic, clkgen with the phase gate loads, `signoff sim` on 54a01ab (run clkgen in doc/datasheet.md) |
 | phase_delay, with crossings (project rows) | 1 to 4 ns | 1.95 to 3.22 | 2.24 to 3.91 | 1.68 to 2.67 | schematic, as above |
 | switch_settle, with crossings (project rows) | <= 100 ns | 53.0 | 69.95 | 57.85 | schematic |
 | function_tt (dcin -0.5, 0.05, 0.5) | <= 1 %FS | 0.097 | | | schematic |
@@ -60,8 +63,8 @@ loop model of model/loop.py fed by block simulations at the same corner and draw
 | dwa (project row) | 0 cycles | 0 | 0 | 0 | schematic |
 | power | <= 0.9 mW | 0.541 | | | schematic, logic as standard cells |
 | pd_current | <= 1 uA | | | 0.520 (logic 0.083) | schematic, logic as standard cells |
-| logic_bench, logic_reset | 0 failures | 0 | | | Icarus |
-| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, its own Liberty corners |
+| logic_bench, logic_reset | 0 failures | 0 | | | Icarus, also rerun on 54a01ab |
+| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, its own Liberty corners, also rerun on 54a01ab |
 
 The OTA's drawing passes DRC (kit deck, zero errors) and LVS (43 devices, 13 ports), with
 1253 fF of extracted wiring capacitance on 39,790 um2. The shortest bench of every block was also
@@ -93,6 +96,7 @@ cores and 469 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 | `make flow` | the stock OpenROAD flow on the logic |
 | `make layout` | draws the OTA with its CMFB (build/layout/ota.gds) from layout/ota.tcl and the OTA's schematic |
 | `make crossings` | the shortest bench of each block at six crossings of the ranges and three whole-circuit cases, outside CI, written to doc/crossings.md |
+| `make plots` | redraws the datasheet's plots in doc/plots from a dc run folder (DC_RUN) and a model bench sample's log (MODEL_LOG) |
 
 ## Files
 

@@ -1,9 +1,36 @@
 # Spandel datasheet
 
-Spandel converts a differential input about vdd/2 into a 3-bit code at 2.816 MHz, for decimation
-to a 22 kHz band at an oversampling ratio of 64. Full scale is +-vdd differential (each input
-spans vss to vdd), and the code k (0 to 7) stands for (2k - 7)/7 of full scale. Full scale, the
+Spandel is a second-order switched-capacitor sigma-delta modulator with an 8-level (3-bit) flash
+quantizer, built on sg13_lv devices of the IHP SG13G2 PDK for a 1.2 V supply. It converts a
+differential input about vdd/2 into a 3-bit code at 2.816 MHz, which a decimation filter reduces
+to a 22 kHz band at an oversampling ratio of 64. Full scale is +-vdd differential, so each input
+spans vss to vdd, and code k (0 to 7) stands for (2k - 7)/7 of full scale. Full scale, the
 thresholds and the loop gain all follow the supply, so the converter is ratiometric.
+
+The loop is the one of "Design and Simulation of a Second Order Sigma-Delta Modulator with 14-bit
+Resolution" (Fig. 1, Table 1). Two delaying integrators have gains in whole multiples of one
+200 fF unit capacitor, seven comparators sit on a resistor ladder, and a thermometer DAC of seven
+unit capacitor pairs feeds each integrator. The 1 to 4 V integrator window of that 5 V design
+does not exist at 1.2 V. An rppd ladder therefore places the seven thresholds inside the second
+integrator's measured output range, and the integrator gains are re-fitted to the narrowest ranges
+that the OTA benches measure over the corners and the crossings of the supply and temperature
+ranges. DAC1 is driven through data-weighted averaging.
+
+```
+ vinp,vinn -->[ int1 ]--y1-->[ int2 ]--y2-->[ quantizer: ladder + 7 comparators ]--therm[6:0]--+
+               ^  ota+cmfb    ^  ota+cmfb                                                       |
+               |              +------[ dac2 ]<---- therm ------------------------------------------+
+               +-----[ dac1 ]<--[ rotator ]<---- therm, ptr[2:0] <--[ spandel_ctrl ]<-------------+
+ clk --[ clkgen ]-- ph1 ph1d ph2 ph2d lat clk_logic          spandel_ctrl --> code[2:0], valid
+ ibias, en --[ bias ]-- OTA and comparator biases, power-down
+```
+
+Every figure below names its source and the run that made it (see Runs at the end). "Extracted"
+is the first integrator's OTA as drawn and extracted (capacitance only) inside the schematic of the
+rest. "Schematic" is the transistor netlist with junction areas and estimated wire loads. "Model"
+is the loop model of model/loop.py fed by block simulations at the same corner and draw. The two
+OTAs are instances of one cell, so every bench that holds an OTA simulates the extracted netlist
+in both integrators.
 
 ## Ports
 
@@ -13,71 +40,282 @@ thresholds and the loop gain all follow the supply, so the converter is ratiomet
 | clk | in | 2.816 MHz clock |
 | en | in | high to convert, low for power-down |
 | ibias | in | 10 uA bias current, sunk by the IP |
-| code[2:0] | out | output code, registered at the falling edge of clk_logic |
-| valid | out | high once the integrators have been released for two cycles |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| code[2:0] | out | number of ones in the quantizer's thermometer code, registered |
+| valid | out | high once the integrators have run two cycles after their release |
+| vdd, vss | supply | one supply for the analog core and the logic |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V, 1.2 V nominal |
+| temperature | -40 to 85 C |
+| clock | 2.816 MHz (355.1 ns period), 50 % duty, 0.5 ns edges through 50 Ohm in the benches |
+| bias current into ibias | 10 uA |
+| input common mode | vdd/2 |
+| full scale | +-vdd differential |
+| corners | tt (27 C, 1.2 V), ss_cold (ss, -40 C, 1.08 V, wcs passives), ff_hot (ff, 85 C, 1.32 V, bcs passives) |
 
 ## Operation
 
-Both integrators sample in ph1 and integrate in ph2. The comparators decide when ph2 ends, their
-SR latches hold the decision through the next ph2, and the same code drives DAC2 directly and
-DAC1 through a barrel rotator whose pointer advances by the previous code modulo 7 every cycle.
-While en is low the clock is stopped, every bias is off and the logic is held clear. When en
-rises, it is retimed on a falling clk edge, the logic synchronises it on clk_logic, releases the
-integrators from reset on the third rising edge and raises valid two edges later.
+Both integrators sample in ph1 and integrate in ph2. In ph1, int1 samples the input on the bottom
+plates of Cs1 (opened late by ph1d), int2 samples y1 on Cs2, and each DAC pair's bottom plates are
+shorted together. In ph2 the sampled charges and the DAC charges are moved onto Cf1 and Cf2. The
+comparators' input capacitors hold their ladder taps in ph1 and follow y2 through ph2, so each
+preamp sees y2 less its own threshold. The comparators decide as lat rises at the end of ph2, and
+their SR latches hold the decision through the next ph2. The same thermometer code drives DAC2
+directly and DAC1 through a barrel rotator, whose pointer ptr advances by the previous code modulo
+7 at the start of every ph1, while the DAC pairs are shorted.
+
+clk_logic follows lat. It rises at the start of ph1 and falls with clk. spandel_ctrl registers
+the number of ones in the thermometer code on the falling edge of clk_logic, so code[2:0] changes
+after the falling edge of clk and is read at the next rising edge. valid is registered on the
+rising edge. The first code that counts is the one read at the first rising edge after valid has
+risen.
 
 | parameter | value |
 |---|---|
 | unit capacitor Cu | 200 fF cap_cmim |
-| Cs1, Cf1 | 7 Cu, 28 Cu |
-| Cs2, Cf2 | 14 Cu, 14 Cu |
-| DAC | 7 unit pairs into each integrator, rail-switched bottom plates |
-| LSB | vdd/14 differential (85.7 mV at 1.2 V) |
-| OTA input common mode vcmi | vdd/4 |
-| output common mode VCM | vdd/2 |
+| Cs1, Cf1 | 7 Cu, 36 Cu |
+| Cs2, Cf2 | 18 Cu, 14 Cu |
+| DAC | 7 unit pairs into each integrator, bottom plates switched to vdd and vss |
+| LSB | vdd/14 differential (77.1, 85.7 and 94.3 mV at 1.08, 1.2 and 1.32 V) |
+| thresholds | (k - 4) LSB for comparator k = 1 to 7 |
+| ladder | 28 rppd units of 1 x 4 um under a PMOS header opened by en |
+| OTA input common mode vcmi | vdd/4, a ladder tap |
+| output common mode VCM | vdd/2, the ladder's middle tap |
 
-## Changes from the 5 V design
+The gain fit and its inputs are in doc/loop_fit.md. The ideal loop with these values keeps y1
+within 0.270 V and y2 within 0.250 V differential at 1.08 V over a -6 dBFS sine and DC inputs of
+-0.5, 0.05 and 0.5 of full scale, against OTA windows of +-0.279 and +-0.372 V.
 
-| published (5 V) | Spandel (1.2 V) | reason |
-|---|---|---|
-| poly capacitors | MIM capacitors, 200 fF unit | the kit's matched capacitor |
-| diffused-resistor ladder across the 1 to 4 V window | rppd ladder, taps at vdd/2 +- j LSB/2 | the window is gone; thresholds sit inside int2's measured swing |
-| Cf1 = 12 Cu | Cf1 = 28 Cu, Cs2 = 14 Cu, Cf2 = 14 Cu | fitted to the OTA swings at ss_cold (doc/loop_fit.md) |
-| integrator common mode at mid-window | summing nodes at vdd/4, outputs at vdd/2 | room for the PMOS input pair and NMOS summing switches |
-| plain thermometer DAC | data-weighted averaging on DAC1 | unit mismatch limits a plain DAC to 64 to 70 dB |
-| comparator on the ladder tap | charge-domain threshold subtraction | the preamp decides near balance at its own common mode |
+### Clock phases
 
-## Results
+| parameter | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| non-overlap, ph2 falling to ph1 rising (nonoverlap and its crossings) | 3 to 12 ns | 5.41 to 9.19 | 6.51 to 11.80 | 4.51 to 7.28 | schematic | clkgen |
+| non-overlap, ph1 falling to ph2 rising (nonoverlap_12 and its crossings) | 3 to 12 ns | 5.50 to 9.35 | 6.62 to 11.98 | 4.60 to 7.42 | schematic | clkgen |
+| ph1d behind ph1 (phase_delay and its crossings) | 1 to 4 ns | 1.95 to 3.22 | 2.24 to 3.91 | 1.68 to 2.67 | schematic | clkgen |
+| ph1 width, corner alone | | 170.4 ns | 167.0 ns | 172.1 ns | schematic | clkgen |
 
-The rows and their figures are in the README's table, each with the run that made it. All come
-from the schematic (transistor netlists with estimated wire loads) or from the loop model fed by
-block simulations of the schematic; nothing is extracted yet.
+Each range covers the corner and its four crossings of supply and temperature. The clkgen bench
+loads each phase with the switch gates that it drives in the modulator, as devices, beside the
+wiring loads. The non-overlap is widest at ss, 85 C, 1.08 V (11.98 ns), 0.02 ns inside its limit.
 
-![whole circuit at tt, dcin 0.5](plots/dc_run.png)
+## Wake-up and power-down
 
-The whole circuit at tt with a DC input of 0.5 FS (dc bench, schematic): the integrators are
-released about 1.2 us after en, valid follows two cycles later, and the codes settle between 4
-and 7 with a triangle-weighted mean of 0.4987 against 0.5. The settled y1, sampled at the end of
-each ph2, stays within 0.38 V; the spikes to about 0.57 V are the charge steps at the start of
-ph2, before the OTA has settled.
+While en is low the clock generator holds every phase low, every bias node is parked on the rail
+that turns its mirror off, the ladder header is open, both integrators are held in reset and the
+logic's core sits on a ground that en opens. doc/power_down.md gives the state of every block and
+its leakage.
+
+When en rises, clkgen retimes it on a falling clk edge before it lets the clock through, so the
+first phase is whole. spandel_ctrl passes en through a two-flop synchroniser on clk_logic,
+releases the integrators (int_rst falls) on the next rising edge and raises valid two edges
+later. In reset the summing nodes sit on vcmi and the outputs on VCM, so Cf1 and Cf2 hold
+VCM - vcmi at release. The release comes 2.5 to 3.5 clock periods after en (about 0.89 to
+1.24 us), depending on the phase of en against clk, and valid two periods after the release.
+
+![wake-up at tt](plots/wake_up.png)
+
+The wake-up above is the whole circuit at tt with a DC input of 0.5 FS (run dc_tt_0.5,
+extracted OTA). In that run en rises at the latest phase for the clock gate, 1 ns after a falling
+clk edge, so the integrators are released 1.243 us after en and valid rises 1.953 us after en.
+The integrators leave the reset state at release, and with 0.5 FS at the input y1 and y2 take a
+few cycles to reach their operating range. Those cycles count among the 96 codes after valid, at
+the low end of the triangle weights.
+
+| parameter | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| en to valid, worst of three en phases (wake) | at most 5 us | 1.953 | 1.953 | 1.952 | schematic, extracted OTA | CI d6097f3 |
+| en to valid, stretch row (wake_stretch) | at most 2 us | 1.953 | 1.953 | 1.952 | schematic, extracted OTA | CI d6097f3 |
+| power while converting (power), logic as standard cells | at most 0.9 mW | 0.541 | | | schematic, extracted OTA | CI d6097f3 |
+| power-down current (pd_current), ladder and bench bias open | at most 1 uA | | | 0.520 (logic 0.083) | schematic, extracted OTA | CI d6097f3 |
+
+## Specification rows
+
+Each figure is the worst at its corner over the mismatch draws, DC inputs or crossings that the
+row names, from the CI run of d6097f3 unless the run column says otherwise. Rows marked "project"
+are this design's own and hold the short benches at the crossings of the supply and temperature
+ranges (temp -40 and 85 C, vdd 1.08 and 1.32 V, at every corner). The ota_extracted run on
+54a01ab gives the same figures as the CI run for every OTA row, to the digits shown.
+
+| row | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| ota1_gain | at least 50 dB | 54.67 | 55.40 | 54.43 | extracted | CI d6097f3, ota_extracted |
+| ota1_pm, worse of the ph1 and ph2 networks | at least 60 deg | 87.1 | 83.8 | 84.8 | extracted | CI d6097f3, ota_extracted |
+| ota1_cm_pm | at least 45 deg | 95.5 | 97.5 | 94.9 | extracted | CI d6097f3, ota_extracted |
+| ota2_pm | at least 60 deg | 70.1 | 71.4 | 68.2 | extracted | CI d6097f3, ota_extracted |
+| ota2_cm_pm | at least 45 deg | 92.5 | 90.1 | 92.5 | extracted | CI d6097f3, ota_extracted |
+| int1_settle, 8/7 FS step to 0.05 % | at most 150 ns | 64.7 | 74.8 | 61.6 | extracted | CI d6097f3, ota_extracted |
+| the six rows above at the crossings (project) | as above | gain 52.53, pm 86.1, ota2 pm 69.2, settle 71.9 ns | gain 52.34, pm 83.8, ota2 pm 70.4, settle 82.1 ns | gain 52.72, pm 84.8, ota2 pm 68.2, settle 62.5 ns | extracted | CI d6097f3, ota_extracted |
+| ota1_swing at 1.2 V, 1.08 V and 1.32 V, both temperatures (project) | at least 0.400, 0.370 and 0.430 V | 0.587, 0.381, 0.606 | 0.591, 0.379, 0.604 | 0.613, 0.385, 0.613 | extracted | CI d6097f3, ota_extracted |
+| ota2_swing at 1.2 V, 1.08 V and 1.32 V, both temperatures (project) | at least 0.378, 0.350 and 0.406 V | 0.664, 0.473, 0.691 | 0.653, 0.472, 0.687 | 0.698, 0.476, 0.698 | extracted | CI d6097f3, ota_extracted |
+| ota_alone_gain, signoff/ota.toml | at least 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone | CI d6097f3 |
+| thr1 to thr7, worst mean +- 3 sigma of 30 draws | within +-0.25 LSB | 0.099 | 0.081 | 0.124 | schematic | CI d6097f3 |
+| quantizer_undecided, 30 draws (project) | 0 | 0 | 0 | 0 | schematic | CI d6097f3 |
+| threshold_memory, prior decision 2 LSB away (project) | at most 0.05 LSB | 0.002 | 0.033 | 0 | schematic | CI d6097f3 |
+| switch_settle and its crossings, slowest group to 14 bits (project) | at most 100 ns | 53.0 | 69.95 | 57.85 | schematic | CI d6097f3 |
+| function_tt, dcin -0.5, 0.05 and 0.5 FS | at most 1 %FS | 0.097 | | | schematic, extracted OTA | CI d6097f3 |
+| dc_error, the same three inputs | at most 1 %FS | 0.097 | 0.073 | 0.122 | schematic, extracted OTA | CI d6097f3 |
+| dwa, DAC1 against the reference rotation (project) | 0 cycles | 0 | 0 | 0 | schematic, extracted OTA | CI d6097f3 |
+| logic_bench, RTL and synthesised cells in Icarus | 0 failures | 0 | | | Icarus, 4384 checks each | logic |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus | logic |
+| flow_violations | 0 | 0 | | | OpenROAD | flow |
+| setup_slack, slow Liberty corner, 5 % derate | at least 0 ns | 49.24 | | | OpenROAD | flow |
+| hold_slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.109 | | | OpenROAD | flow |
+
+The wake, power and power-down rows are in the previous section and the clock rows under Clock
+phases. The logic and flow rows have no corners. The flow takes its own Liberty corners (slow at
+1.08 V and 125 C, fast at 1.32 V and -40 C) and reports 0 slew, capacitance, fanout and antenna
+violations at both. The dc rows come from whole-circuit runs without mismatch. Mismatch enters
+the thresholds (30 draws) and the model (10 draws).
+
+## Loop model rows
+
+These rows come from the loop model as it stands in this revision. The model holds the DAC1 unit
+weights and the seven thresholds that ngspice measures on each mismatch draw, kT/C as 12 kT/Cs1 at
+the corner's temperature, and ideal settling. Finite gain with OTA1's measured curve, incomplete
+settling, slewing and OTA noise are not in it yet, and model_match compares the transistors with an
+ideal loop. This table holds the model's rows, and its figures are replaced when the model holds
+the full error set.
+
+| row | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| sndr, -6 dBFS, worst of 10 draws | at least 78 dB | 83.99 | 84.17 | 83.88 | model, DAC units and thresholds from the schematic | CI d6097f3 |
+| sndr_stretch | at least 84 dB | 83.99 | 84.17 | 83.88 | as above | CI d6097f3 |
+| model_match, weighted mean code of the transistors against the ideal loop | at most 0.5 %FS | 0.146 | 0.097 | 0.146 | schematic, extracted OTA, against the model | CI d6097f3 |
+| sndr, -6 dBFS, the 10 draws at tt | at least 78 dB | 83.99 to 84.55 | | | model, as above | model_tt |
+
+The stretch row prints as met at ss_cold, but no stretch figure is claimed while the model lacks
+finite gain, settling, slewing and OTA noise.
+
+## First integrator's OTA, schematic and extracted
+
+The OTA (blocks/ota.spice) is a fully differential folded cascode with a PMOS input pair at vcmi,
+NMOS folding sinks, a replica-biased NMOS cascode and switched-capacitor common-mode feedback on
+cap_cmim. One cell serves both integrators, int2's instance at half the bias current. Its drawing
+(layout/ota.tcl, doc/layout.md) passes DRC with zero errors and LVS with 43 devices and 13 ports,
+and carries 1253 fF of extracted wiring capacitance on 39,790 um2 (CI d6097f3, signoff/ota.toml).
+
+The table gives the same benches on the schematic OTA (run ota_schematic) and on the extracted
+OTA (run ota_extracted), at each corner. The OTA's schematic lost its wire loads when it was drawn,
+so its figures carry no wiring capacitance on the OTA's own nodes. Each gain and margin is taken in
+the integrator's own feedback networks, and the worse of the ph1 and ph2 networks is given.
+
+| figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| OTA1 supply current (uA) | 163.7 | 165.2 | 146.6 | 147.8 | 175.3 | 177.1 |
+| OTA1 gain in int1 (dB) | 54.75 | 54.67 | 55.49 | 55.40 | 54.51 | 54.43 |
+| int1 phase margin (deg) | 89.6 | 87.1 | 88.1 | 83.8 | 87.4 | 84.8 |
+| int1 common-mode margin (deg) | 93.8 | 95.5 | 95.9 | 97.5 | 93.0 | 94.9 |
+| int1 loop crossover (MHz) | 25.3 | 24.5 | 30.9 | 29.8 | 24.8 | 24.0 |
+| OTA2 supply current (uA) | 89.0 | 89.9 | 78.8 | 79.5 | 96.2 | 97.3 |
+| OTA2 gain in int2 (dB) | 55.88 | 55.78 | 57.00 | 56.89 | 55.47 | 55.37 |
+| int2 phase margin (deg) | 75.1 | 70.1 | 76.8 | 71.4 | 73.1 | 68.2 |
+| int2 common-mode margin (deg) | 90.6 | 92.5 | 88.2 | 90.1 | 90.3 | 92.5 |
+| int2 loop crossover (MHz) | 10.6 | 10.2 | 10.9 | 10.5 | 10.7 | 10.3 |
+| int1 settling, 8/7 FS step to 0.05 % (ns) | 71.3 | 64.7 | 79.7 | 74.7 | 68.1 | 61.6 |
+| OTA1 50 dB range (V differential) | 0.594 | 0.587 | 0.596 | 0.591 | 0.620 | 0.613 |
+| OTA2 50 dB range (V differential) | 0.671 | 0.664 | 0.659 | 0.653 | 0.706 | 0.698 |
+
+Over the three corners and the four crossings of each, the worst figures are these.
+
+| figure | schematic | extracted | where |
+|---|---|---|---|
+| OTA1 gain in int1 (dB) | 52.40 | 52.34 | ss, 85 C, 1.08 V |
+| int1 phase margin (deg) | 87.4 | 83.8 | ff_hot (schematic), ss_cold (extracted) |
+| int2 phase margin (deg) | 73.1 | 68.2 | ff_hot |
+| int1 settling (ns) | 86.4 | 82.1 | ss, 85 C, 1.32 V (schematic), ss, 85 C, 1.08 V (extracted) |
+| OTA1 50 dB range at 1.08 V (V) | 0.379 | 0.379 | ss, 85 C, 1.08 V |
+| OTA2 50 dB range at 1.08 V (V) | 0.478 | 0.472 | ss, 85 C, 1.08 V |
+
+The drawn wiring costs the int2 loop about 5 degrees of margin and the int1 loop 2.5 to 4.3
+degrees, and trims each OTA's range by 5 to 8 mV. The gain moves by 0.11 dB or less. The
+extracted step settles 5 to 7 ns sooner than the schematic one at every corner.
+
+![OTA layout](plots/ota_layout.png)
+
+## Dynamic range
 
 ![model spectrum](plots/model_spectrum.png)
 
-The loop model with ideal blocks at -6 dBFS and 2.62 kHz, 2^16 cycles at tt. The second-order
-shaping rises at 40 dB a decade above the band; the in-band floor is set by kT/C (12 kT/Cs1).
-With the DAC units and thresholds of ten mismatch draws at each corner the model gives at least
-83.97 dB.
+The spectrum is the loop model at tt, -6 dBFS and 2.62 kHz, with the DAC1 unit weights and the
+thresholds of draw 2 of run model_tt, the worst of its ten draws (83.99 dB in the bench). The
+bench's log prints those parameters rounded, and the redraw from them gives 84.24 dB. The ten
+draws of model_tt span 83.99 to 84.55 dB. The noise shaping rises at 40 dB a decade above the
+22 kHz band. In band, the kT/C estimate dominates, since the ideal loop gives 90.78 dB with
+quantization alone and 84.56 dB with kT/C (run loop_budget).
 
-Both plots are written by benches/plots.py from a dc run folder (`python3 benches/plots.py
-build/signoff/spandel/spec/dc/tt_dcin_0.5 doc/plots`).
+Only the -6 dBFS level has been run on this revision. A sweep of SNDR against input level, which
+would give the dynamic range and the peak SNDR, has not been run, so neither figure is given here.
+
+## Whole-circuit run
+
+![whole circuit at tt, dcin 0.5](plots/dc_run.png)
+
+The whole circuit at tt with a DC input of 0.5 FS (run dc_tt_0.5, extracted OTA). The codes settle
+between 4 and 7, and the triangle-weighted mean of the 96 codes after valid is 0.49915 against 0.5
+(0.085 %FS, and 0.036 %FS from the ideal loop at the same input). The settled y1 and y2, sampled
+2 ns before each ph2 opens, stay within 0.295 and 0.266 V differential. The larger excursions, up
+to 0.460 V on y1 and 0.336 V on y2, are the charge steps at the start of ph2, before the OTA has
+settled. DAC1's inputs matched the reference rotation in all 115 cycles after release. The run
+took 1733 CPU s for 44,008 time points.
+
+## Changes from the published 5 V design
+
+The published design is described in "Design and Simulation of a Second Order Sigma-Delta
+Modulator with 14-bit Resolution". Spandel keeps its loop, its 0.2 pF unit, its 2.816 MHz clock,
+its oversampling ratio of 64, its folded-cascode OTA with switched-capacitor common-mode feedback
+and its seven-unit capacitor DAC. What changed, and why, is listed here.
+
+| item | published, 5 V | Spandel, 1.2 V | reason |
+|---|---|---|---|
+| integrator swing | The OTA output range is set at 60 % of the supply, 1 to 4 V (Section II, Table 2), and the OTA reaches 0.8 to 4.2 V (Section III.1, Table 3). | Each OTA's range is measured in its own integrator feedback as the output span over which its gain stays above 50 dB. The worst is +-0.379 V differential for OTA1 and +-0.472 V for OTA2, at ss, 85 C, 1.08 V (extracted). | A folded cascode at 1.08 V and 85 C keeps about 0.19 V a side of 50 dB range (design review D1), so no fixed fraction of the supply holds and the range is measured at every corner and crossing. |
+| ladder | A string of 12 diffused resistors, whose reference voltages are moved inside the integrator output range (Section II, Fig. 2, and Section III.2, Fig. 11). | 28 rppd units under a PMOS header, taps at vdd/2 +- j LSB/2 with LSB = vdd/14, and vcm and vcmi from the same string. The outer thresholds sit at +-0.231 V at 1.08 V, inside OTA2's +-0.372 V window. | rppd is the kit's matched resistor. The header opens the ladder in power-down. The finest LSB of 80 to 100 mV at 1.2 V with an even divider keeps vcmi a tap. |
+| gain fit | C1 = C2 = 7 Cu and C3 = 12 Cu in the first integrator, C4 = 9 Cu, C5 = 7 Cu and C6 = 6 Cu in the second (Section II, Table 1). | Cs1 = 7 Cu, Cf1 = 36 Cu, Cs2 = 18 Cu and Cf2 = 14 Cu, with seven 1 Cu DAC units on each integrator. | With Cf1 = 12 Cu int1 leaves its range at ss_cold and the mean code settles 7 %FS low (design review R1). The fit (model/fit_gains.py, doc/loop_fit.md) keeps the (1 - z^-1)^2 noise transfer for the quantizer gain of the vdd/14 LSB and takes the smallest even Cf1 that holds y1 within OTA1's worst range less 50 mV a side. |
+| input common mode | The OTA works about a 2.5 V common mode at mid-supply (Section III.1, equation (4)), with 1.5 to 3.5 V of input range required (Table 3). | The summing nodes sit at vcmi = vdd/4 and the outputs at VCM = vdd/2. The input pair is PMOS. Reset ties the summing nodes to vcmi and the outputs to VCM. | At ss_cold an NMOS pair at vdd/2 keeps at most 0.16 V for its tail, and a 2/4 um transmission gate at mid-rail measures 47.6 kOhm (design review R3). At vdd/4 a PMOS pair keeps room for its tail, and the summing-node switches are single NMOS with full gate drive. |
+| DAC linearity | Seven 0.2 pF units driven straight from the comparators, so that only capacitor mismatch remains (Section III.3, Fig. 13), against a 0.5 LSB limit (Table 2). | DAC1 is driven through a transmission-gate barrel rotator whose pointer advances by the code modulo 7 every cycle (data-weighted averaging). DAC2 takes the plain code, since int1's gain shapes its errors. | With 0.087 % unit mismatch the loop model gives 69.77 dB at -6 dBFS in the worst of 10 draws with a plain DAC1, and 83.47 dB with rotation (run loop_budget), against the 78 dB row. |
+| switches and clock | Two non-overlapping phases with delayed copies against charge injection, 17 ns of non-overlap and 5 ns of delay (Section III.4, Fig. 14 and 15). The switches are not sized there. | The same phase scheme, with 3 to 12 ns of non-overlap and 1 to 4 ns of delay. Input sampling on the bottom plates through 14/28 um transmission gates, single NMOS switches at vcmi, DAC plates switched by single devices at the rails with one transmission gate shorting each pair. Every switch settles to 14 bits within 100 ns. | At 1.08 V, slow and cold, a transmission gate at mid-rail has little gate drive (design review R4 and D7), so each group is sized by the switches bench. The slowest takes 69.95 ns at ss_cold (schematic, CI d6097f3). |
+| comparator | A comparator against a reference pair, D flip-flops after it and a thermal encoder in gates (Section III.2, Fig. 9, equation (7)). | Input capacitors subtract the tap pair in charge, the preamp stores its own offset, a dynamic latch decides and a NOR SR latch holds the decision through the DAC phase. The logic counts the ones. | A differential-difference preamp at comparators 1 and 7 runs in weak inversion at 1.08 V and its threshold follows the tail mismatch (design review R2). |
+
+For comparison, the published OTA has 60 dB of gain, 89 degrees of phase margin and 45 V/us of
+slew into 10 pF at 4 mW (Section III.1, Table 3). Spandel's OTA1 has 54.4 to 55.4 dB in its
+integrator feedback at the corners (extracted) and draws 148 to 177 uA. Its slew rate has not
+been measured.
 
 ## Limits of this revision
 
 | item | state |
 |---|---|
-| power-down current | 0.520 uA at ff_hot against 1 uA (pd bench, schematic with the extracted OTA, 0c27904), see doc/power_down.md |
-| OTA1 slew rate | about 18 V/us differential (read off the int1_step waveform at tt) against the 40 V/us design target; settling still meets its row |
-| OTA gain | 52 to 55 dB at mid-swing against the 60 dB design target; every row of 50 dB is met |
-| int2 margin | 63.7 degrees in the ph1 hold network at ss_cold, above the 60 degree row and below the 70 degree design target; the dummy load on y2 in ph1 is not fitted |
-| layout | only the OTA with its CMFB is drawn and extracted (doc/layout.md); every other block is simulated as its schematic |
-| model | DAC units, thresholds and kT/C only; finite gain, settling and OTA noise are not modelled yet |
+| loop model | DAC units, thresholds and kT/C only. Finite gain, incomplete settling, slewing and OTA noise from .noise are not modelled, so the sndr rows and model_match stand on that model (design review D2, signoff/pending model_error_set). |
+| dynamic range | no sweep of SNDR against input level has been run |
+| noise | ngspice has no periodic noise analysis and its devices are silent in transient. kT/C enters the model as the estimate 12 kT/Cs1, and OTA noise not at all. |
+| layout | only the OTA with its CMFB is drawn and extracted. Every other block is simulated as its schematic with estimated wire loads, and the logic in the power and pd runs is the synthesised netlist without wiring. |
+| CPU time | one dc run at ss_cold takes 1627 to 1755 CPU s against its budget of 600 s, and the CI run of d6097f3 took 469 CPU minutes against 180 (doc/cpu.md, signoff/pending cpu_budget) |
+| int2 margin | 68.2 degrees at ff_hot (extracted), 8 degrees above the 60 degree row and about 5 degrees below the schematic. The dummy load on y2 in ph1 (design review R12) is not fitted. |
+| OTA slew | not measured. int1_settle includes slewing and meets its row. |
+| power-down | run at ff_hot only, without mismatch (doc/power_down.md) |
+| incremental mode | the multiplexed incremental mode and its decimation filter are not built |
+
+## Runs
+
+The circuits, the logic, the layout script and the model are the same at d6097f3 and at 54a01ab.
+Only the clkgen bench differs, so the runs on 54a01ab judge the same design as the CI run.
+
+| run | command | commit | source |
+|---|---|---|---|
+| CI d6097f3 | `.ci/run` in a clean clone, which runs `signoff run signoff/spandel.toml` and `signoff run signoff/ota.toml` (SIGNOFF PASS for both) | d6097f3 | every source |
+| logic | `signoff sim signoff/spandel.toml logic` | 54a01ab | Icarus, RTL and synthesised cells |
+| flow | `signoff sim signoff/spandel.toml flow` | 54a01ab | OpenROAD, stock flow |
+| clkgen | `signoff sim signoff/spandel.toml clkgen --corner tt,ss_cold,ff_hot --samples 0` | 54a01ab | schematic |
+| ota_schematic | `signoff sim signoff/spandel.toml int1_ac int2_ac int1_step ota_swing --schematic --corner tt,ss_cold,ff_hot --samples 0` | 54a01ab | schematic OTA |
+| ota_extracted | the same without `--schematic` | 54a01ab | extracted OTA |
+| dc_tt_0.5 | `signoff sim signoff/spandel.toml dc --corner tt --samples 0 --at dcin=0.5` | 54a01ab | schematic, extracted OTA |
+| model_tt | `signoff sim signoff/spandel.toml model --corner tt` | 54a01ab | model on the schematic's DAC units and thresholds |
+| loop_budget | `python3 benches/loop_budget.py 10` | model of 54a01ab, script of this revision | model, tt, unit mismatch drawn at 0.087 % |
+| crossings | `make crossings` (doc/crossings.md) | d6097f3 and later, as each case names | schematic, extracted OTA |
+
+The plots are written by `make plots DC_RUN=... MODEL_LOG=...` (benches/plots.py for the curves,
+benches/layout_plot.py through KLayout for the OTA drawing) from the dc_tt_0.5 run folder and the
+log of draw 2 of model_tt (tt_sample_2/command.log).

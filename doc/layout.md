@@ -4,7 +4,7 @@ The first integrator's OTA (blocks/ota.spice, with its switched-capacitor CMFB) 
 
 ![OTA layout](plots/ota_layout.png)
 
-The picture shows build/layout/ota.gds as built from layout/ota.tcl, drawn by KLayout with the kit's layer properties.
+The picture shows build/layout/ota.gds as built from layout/ota.tcl, drawn by benches/layout_plot.py through KLayout with the kit's layer properties (`make plots`).
 
 ## Floorplan
 
