@@ -171,6 +171,11 @@ phases. The logic and flow rows have no corners. The flow takes its own Liberty 
 violations at both. The dc rows come from whole-circuit runs without mismatch. Mismatch enters
 the thresholds (30 draws) and the model (10 draws).
 
+Outside CI the whole circuit also ran at ss, 85 C, 1.08 V over the three DC inputs (worst
+0.085 %FS, valid at 1.953 us), at ff, -40 C, 1.32 V with -0.3 FS (0.068 %FS) and at tt with a 45 %
+duty clock of 2 ns edges through 1 kOhm (0.0073 %FS), every row met (run crossings,
+doc/crossings.md, which also holds the block benches at six crossings).
+
 ## Loop model rows
 
 These rows come from the loop model as it stands in this revision. The model holds the DAC1 unit
