@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest modulator fit crossings clean
+.PHONY: all test pytest modulator fit crossings sweep clean
 
 all: rtl modulator
 
@@ -30,6 +30,15 @@ fit: $(PYTHON_DEPS)
 
 clean:
 	rm -rf build
+
+# SNDR against input level on the full loop model at the worst corner of the sndr row, from one
+# run of the model bench's block simulations there, outside CI; doc/sweep.md and its plots are
+# written from it
+SWEEP_CORNER ?= ff_hot
+sweep: rtl layout $(PYTHON_DEPS)
+	rm -rf build/sweep
+	$(SIGNOFF) sim signoff/spandel.toml model --corner $(SWEEP_CORNER) --samples 0 --out build/sweep
+	$(PYTHON) benches/sweep.py build/sweep/spec/model/$(SWEEP_CORNER) doc/plots doc/sweep.md
 
 # shortest block benches at the crossings of the ranges, and the whole circuit at the hot, low
 # supply crossing and in the two cases that once stopped the run, outside CI; doc/crossings.md is

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from loop import Loop, weighted_mean  # noqa: E402
+from model import block_parameters  # noqa: E402
 from waves import cosim_skews, crossings, read_wrdata, run_ngspice, run_statistics  # noqa: E402
 
 PERIOD = 1 / 2.816e6
@@ -188,10 +189,11 @@ def peaks(time, values, clk_logic, vdd, start):
     return settled, excursion
 
 
-def model_mean(vdd, dcin, codes_skipped):
-    """Ideal loop at the same input, the same number of cycles after release."""
-    loop = Loop(vdd=vdd)
-    codes, _, _ = loop.run(np.full(codes_skipped + CODES, dcin * vdd))
+def model_mean(parameters, dcin, codes_skipped, seed=1):
+    """The loop model on this corner's block parameters at the same input, the same number of
+    cycles after release."""
+    loop = Loop(parameters, seed=seed)
+    codes, _, _ = loop.run(np.full(codes_skipped + CODES, dcin * parameters.vdd))
     return weighted_mean(codes[codes_skipped:])
 
 
@@ -214,9 +216,15 @@ def main():
     clock = clock_settings(os.environ)
     stop = CLOCK_START + (EN_CYCLES + 2) * PERIOD + 6e-6 + (CODES + 4) * PERIOD
 
+    # the model's own block simulations at this corner come first, so a failing one costs little
+    blocks = folder / "model"
+    blocks.mkdir(exist_ok=True)
+    parameters, cpu = block_parameters(header, netlist, blocks, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    seed = int(os.environ["SIGNOFF_SEED"])
+
     path = folder / "dc.sp"
     path.write_text(deck(header, netlist, local_tops(folder), vdd, dcin, stop, clock))
-    cpu = run_ngspice(path, folder / "dc.log", cosim_skew=COSIM_SKEW)
+    cpu += run_ngspice(path, folder / "dc.log", cosim_skew=COSIM_SKEW)
     log = (folder / "dc.log").read_text()
     steps = run_statistics(log)
     skews = cosim_skews(log)
@@ -228,7 +236,7 @@ def main():
     settled1, excursion1 = peaks(time, waves["y1p"] - waves["y1n"], waves["clk_logic"], vdd, valid_time)
     settled2, excursion2 = peaks(time, waves["y2p"] - waves["y2n"], waves["clk_logic"], vdd, valid_time)
     # two cycles from release to valid
-    model = model_mean(vdd, dcin, 2)
+    model = model_mean(parameters, dcin, 2, seed)
 
     errors, cycles = dwa_errors(time, waves, vdd)
 
@@ -239,6 +247,7 @@ def main():
     print(f"mean_code = {mean:.6f}")
     print(f"valid_us = {(valid_time - en_rise) * 1e6:.4f}")
     print(f"code_error_pct = {abs(mean - dcin) * 100:.4f}")
+    print(f"model_mean_code = {model:.6f}")
     print(f"model_error_pct = {abs(mean - model) * 100:.4f}")
     print(f"y1_peak_v = {settled1:.4f}")
     print(f"y2_peak_v = {settled2:.4f}")

@@ -1,5 +1,7 @@
-"""Loop model on the blocks of one mismatch sample: DAC unit charges and comparator thresholds
-from ngspice, then 2^16 cycles of the loop at -6 dBFS. Prints sndr_db."""
+"""Loop model on the blocks of one corner and mismatch sample: DAC1 and DAC2 unit charges, the
+quantizer thresholds, each OTA's static input-voltage curve, int1's step response and the OTAs'
+noise from ngspice, then 2^16 cycles of the loop at -6 dBFS with every term and with each term
+switched off. Prints sndr_db, sndr_db_no_TERM and noise_dbfs_TERM."""
 
 import os
 import re
@@ -11,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from loop import Loop, sndr_db  # noqa: E402
+from loop import NOISE_TERMS, TERMS, Loop, Parameters, in_band_power, sndr_db  # noqa: E402
 from waves import run_ngspice  # noqa: E402
 
 CYCLES = 2 ** 16
@@ -20,7 +22,19 @@ OSR = 64
 TONE_BIN = 61
 UNITS = 7
 STEP_NS = 20.0
+PERIOD = 1 / 2.816e6
+HALF_PERIOD = PERIOD / 2
+# the model's threshold search stops at 1/32 LSB; the quantizer rows keep their own 9 steps
+THRESHOLD_PASSES = 5
+# ph2 of each measured step is held this much longer, so the end of the normal ph2 and the
+# settled value come from one transient
+EXTENSION = 120e-9
+# (input in units of vdd/7 differential, dac code) for the cycles after the reset cycle, which runs
+# at the normal phase widths: steps of -5 and +9 units of vdd/36
+STEP_CYCLES = [(0, 6), (2, 0)]
 
+
+# dac units
 
 def dac_deck(header, netlist, vdd):
     sources, measures = [], []
@@ -28,31 +42,41 @@ def dac_deck(header, netlist, vdd):
         start = (j + 1) * STEP_NS
         sources.append(f"vd{j} d{j} 0 pwl(0 0 {start}n 0 {start + 0.2}n {vdd})")
         window = f"from={start - 2}n to={start + STEP_NS - 2}n"
-        measures.append(f"meas tran qp{j} integ i(vtp) {window}")
-        measures.append(f"meas tran qn{j} integ i(vtn) {window}")
+        for dac in (1, 2):
+            measures.append(f"meas tran qp{j}_{dac} integ i(vtp{dac}) {window}")
+            measures.append(f"meas tran qn{j}_{dac} integ i(vtn{dac}) {window}")
     template = (ROOT / "benches" / "dac_units.sp.in").read_text()
     return template.format(header=header, netlist=netlist, vdd=vdd, vdd_quarter=vdd / 4,
                            sources="\n".join(sources), measures="\n".join(measures),
                            stop=(UNITS + 1) * STEP_NS + 5)
 
 
-MEASURE = re.compile(r"^\s*(q[pn])(\d)\s*=\s*([-+0-9.eE]+)", re.M)
+MEASURE = re.compile(r"^\s*(q[pn])(\d)_(\d)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def unit_weights(log_text):
-    """Differential charge of each unit step, relative to the mean. Both sides must be present."""
+def unit_charges(log_text, dac):
+    """Differential charge (C) that each unit of DAC dac (1 or 2) delivers on its step."""
     found = {}
-    for side, index, value in MEASURE.findall(log_text):
-        found[(side, int(index))] = float(value)
-    missing = [f"{s}{j}" for s in ("qp", "qn") for j in range(UNITS) if (s, j) not in found]
+    for side, index, which, value in MEASURE.findall(log_text):
+        if int(which) == dac:
+            found[(side, int(index))] = float(value)
+    missing = [f"{s}{j}_{dac}" for s in ("qp", "qn") for j in range(UNITS) if (s, j) not in found]
     if missing:
         raise ValueError(f"unit charges missing: {', '.join(missing)}")
     # a unit wired to the wrong bit delivers its charge on another step; the loop model must see that
     charge = np.array([found[("qp", j)] - found[("qn", j)] for j in range(UNITS)])
     if charge.mean() <= 0:
         raise ValueError("the DAC delivered no charge, or of the wrong sign")
+    return charge
+
+
+def unit_weights(log_text, dac=1):
+    """Unit charges of one DAC relative to their mean."""
+    charge = unit_charges(log_text, dac)
     return charge / charge.mean()
 
+
+# thresholds
 
 THRESHOLD = re.compile(r"^\s*err(\d)_lsb\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -66,20 +90,409 @@ def threshold_errors(log_text):
     return np.array([found[k] for k in range(1, UNITS + 1)])
 
 
-def quantizer_deck(header, netlist):
-    """The quantizer bench as a standalone deck on this sample's header and netlist."""
+def quantizer_deck(header, netlist, passes=None):
+    """The quantizer bench as a standalone deck on this sample's header and netlist, its search
+    cut to passes halvings if given."""
     body = (ROOT / "benches" / "quantizer.sp").read_text().splitlines()[1:]
     text = "\n".join(body).replace("$ROOT", str(ROOT))
+    if passes is not None:
+        search = "while pass lt 9"
+        if text.count(search) != 1:
+            raise ValueError("the quantizer bench's search loop has changed; the model cannot shorten it")
+        text = text.replace(search, f"while pass lt {passes}")
     return f"* quantizer thresholds for the loop model\n.include {header}\n.include {netlist}\n{text}\n"
 
 
-def loop_sndr(vdd, temperature, weights, thresholds):
-    loop = Loop(vdd=vdd, dac1_units=weights, threshold_errors=thresholds,
-                temperature=temperature + 273.15)
-    index = np.arange(CYCLES)
-    signal = 0.5 * vdd * np.sin(2 * np.pi * TONE_BIN * index / CYCLES)
-    codes, _, _ = loop.run(signal)
-    return sndr_db(codes, CYCLES / TONE_BIN, CYCLES // (2 * OSR))
+# static curves of both otas
+
+def curve_deck(header, netlist):
+    """The ota_swing bench's circuit with a sweep that writes each OTA's input against its output."""
+    text = (ROOT / "benches" / "ota_swing.sp").read_text().replace("$ROOT", str(ROOT))
+    circuit = text.splitlines()[1:]
+    circuit = "\n".join(circuit).split(".control")[0]
+    return f"""* static input-voltage curves of ota1 and ota2 for the loop model
+.include {header}
+.include {netlist}
+{circuit}
+* the operating point fails at ss_cold without a start for the bias nodes
+.nodeset v(ibias1)=0.45 v(ibias2)=0.45
+
+.control
+set num_threads=1
+option rshunt=1e10
+set wr_singlescale
+* as in the swing bench, each sweep starts at mid-range, where the operating point is found
+dc vofs 0 1.2 0.01
+wrdata curves_up.txt v(xint1.sumn)-v(xint1.sump) v(outp1)-v(outn1) v(xint2.sumn)-v(xint2.sump) v(outp2)-v(outn2)
+dc vofs 0 -1.2 -0.01
+wrdata curves_down.txt v(xint1.sumn)-v(xint1.sump) v(outp1)-v(outn1) v(xint2.sumn)-v(xint2.sump) v(outp2)-v(outn2)
+.endc
+.end
+"""
+
+
+def read_curves(*paths):
+    """Input against output of each OTA, the part of the sweeps where the output rises."""
+    tables = [np.loadtxt(path, ndmin=2) for path in paths]
+    for path, table in zip(paths, tables):
+        if table.shape[1] != 5 or len(table) < 20:
+            raise ValueError(f"{path}: expected five columns of a sweep, found {table.shape}")
+    table = np.vstack(tables)
+    # both sweeps hold the mid-range point
+    table = table[np.unique(table[:, 0], return_index=True)[1]]
+    curves = []
+    for column in (1, 3):
+        inputs, outputs = table[:, column], table[:, column + 1]
+        curves.append(monotonic_part(inputs, outputs))
+    return curves
+
+
+def monotonic_part(inputs, outputs):
+    """The longest run of the sweep over which the output rises strictly, about the middle."""
+    order = np.argsort(inputs)
+    inputs, outputs = inputs[order], outputs[order]
+    rising = np.diff(outputs) > 0
+    centre = int(np.argmin(np.abs(outputs)))
+    low = centre
+    while low > 0 and rising[low - 1]:
+        low -= 1
+    high = centre
+    while high < len(rising) and rising[high]:
+        high += 1
+    if high - low < 10:
+        raise ValueError("the OTA curve rises over fewer than ten points of its sweep")
+    return inputs[low:high + 1], outputs[low:high + 1]
+
+
+# int1 step response
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def step_timing():
+    """Clock rising edges and stop time: the normal reset cycle, then the long-ph2 steps."""
+    rises, time = [], 0.0
+    for cycle in range(len(STEP_CYCLES) + 2):
+        rises.append(time)
+        time += PERIOD + (EXTENSION if cycle >= 1 else 0.0)
+    # the last rise ends the last ph2
+    return rises, rises[-1] + 10e-9
+
+
+def step_deck(header, netlist, vdd):
+    edge = 0.5e-9
+    rises, stop = step_timing()
+    clock = []
+    for rise in rises[:-1]:
+        clock += [(rise, 0), (rise + edge, vdd), (rise + HALF_PERIOD, vdd), (rise + HALF_PERIOD + edge, 0)]
+    clock += [(rises[-1], 0), (rises[-1] + edge, vdd), (stop, vdd)]
+
+    # input and code change 10 ns into each ph1; the first cycle holds the reset
+    inputs = {"vinp": [(0, vdd / 2)], "vinn": [(0, vdd / 2)]}
+    bits = {j: [(0, vdd if j < 4 else 0)] for j in range(UNITS)}
+    for cycle, (units, code) in enumerate(STEP_CYCLES, start=1):
+        moment = rises[cycle] + 10e-9
+        for name, sign in (("vinp", 1), ("vinn", -1)):
+            level = vdd / 2 + sign * units * vdd / 14
+            inputs[name] += [(moment, inputs[name][-1][1]), (moment + edge, level)]
+        for j in range(UNITS):
+            level = vdd if j < code else 0
+            bits[j] += [(moment, bits[j][-1][1]), (moment + edge, level)]
+    release = rises[1] + 40e-9
+    if release + 20e-9 > rises[1] + HALF_PERIOD:
+        raise ValueError("the reset must end inside ph1")
+
+    sources = [f"v{name} {name}s 0 {pwl(points)}\nr{name} {name}s {name} 50" for name, points in inputs.items()]
+    sources += [f"vd{j} d{j} 0 {pwl(points)}" for j, points in bits.items()]
+    measures = []
+    # ph2 can start high out of the operating point, so each fall is sought after its own rise
+    for cycle in range(len(STEP_CYCLES) + 1):
+        after = rises[cycle] + 1e-9
+        measures.append(f"meas tran r{cycle} when v(ph2)=$&half rise=1 td={after:.6e}")
+        measures.append(f"let after = r{cycle} + 1n")
+        measures.append(f"meas tran f{cycle} when v(ph2)=$&half fall=1 td=$&after")
+    measures.append("let width = f0 - r0")
+    for cycle in range(1, len(STEP_CYCLES) + 1):
+        measures += [
+            f"meas tran start{cycle} find y at=r{cycle}",
+            f"let normal_end = r{cycle} + width",
+            f"meas tran normal{cycle} find y at=normal_end",
+            f"let late_end = f{cycle} - 1n",
+            f"meas tran final{cycle} find y at=late_end",
+            f"let step = final{cycle} - start{cycle}",
+            f"let settled = (normal{cycle} - start{cycle})/step",
+            f'echo "step{cycle}_v = $&step"',
+            f'echo "settled{cycle} = $&settled"',
+        ]
+    return f"""* int1 step response for the loop model: one normal cycle, then ph2 held {EXTENSION * 1e9:g} ns longer
+.include {header}
+.include {netlist}
+.include {ROOT}/top/int1.spice
+
+vdd vdd 0 {vdd}
+vbias vbias 0 {vdd}
+ibias vbias ibias 10u
+ven en 0 {vdd}
+
+vclk clks 0 {pwl(clock)}
+rclk clks clk 50
+xclk clk en ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat latb clk_logic vdd 0 clkgen
+
+vrst rst 0 pwl(0 {vdd} {release:.6e} {vdd} {release + edge:.6e} 0)
+vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + edge:.6e} {vdd})
+
+vvcm vcm_s 0 {vdd / 2}
+rvcm vcm_s vcm 500
+vvcmi vcmi_s 0 {vdd / 4}
+rvcmi vcmi_s vcmi 500
+xdcm vcm 0 cap_cmim w=20u l=20u
+xdcmi vcmi 0 cap_cmim w=20u l=20u
+
+{chr(10).join(sources)}
+
+xint vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd 0 int1
+
+* next stage: the sampling branch of int2 on each output
+xlsnp outp ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlspp outp ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlsnn outn ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlspn outn ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
+xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
+xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
+xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
+xlsump loadtp ph2 loadsp 0 sg13_lv_nmos w=8u l=0.13u
+xlsumn loadtn ph2 loadsn 0 sg13_lv_nmos w=8u l=0.13u
+xlshort loadbp ph2d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlshortb loadbp ph2db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlvsp loadsp 0 cparasitic c=50f
+xlvsn loadsn 0 cparasitic c=50f
+
+.control
+set num_threads=1
+option rshunt=1e10
+save v(outp) v(outn) v(ph2)
+tran 5n {stop:.6e}
+let half = {vdd / 2}
+let y = v(outp) - v(outn)
+{chr(10).join(measures)}
+rusage all
+.endc
+.end
+"""
+
+
+STEP = re.compile(r"^\s*(step|settled)(\d)(?:_v)?\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def settling_table(log_text):
+    """Step sizes (V) and the fraction of each step settled at the end of a normal ph2."""
+    found = {}
+    for kind, cycle, value in STEP.findall(log_text):
+        found[(kind, int(cycle))] = float(value)
+    cycles = range(1, len(STEP_CYCLES) + 1)
+    missing = [f"{k}{c}" for c in cycles for k in ("step", "settled") if (k, c) not in found]
+    if missing:
+        raise ValueError(f"step response figures missing: {', '.join(missing)}")
+    steps = np.array([abs(found[("step", c)]) for c in cycles])
+    settled = np.array([found[("settled", c)] for c in cycles])
+    if np.any(steps < 0.02) or np.any((settled < 0.5) | (settled > 1.5)):
+        raise ValueError(f"implausible step response: steps {steps} V, settled {settled}")
+    order = np.argsort(steps)
+    return steps[order], settled[order]
+
+
+# ota noise
+
+def noise_deck(header, netlist, vdd):
+    """Both integrators with their switches held, each OTA's differential summing-node noise in the
+    ph2 network and OTA1's output noise in the hold network."""
+    return f"""* ota noise in the integrating networks for the loop model
+.include {header}
+.include {netlist}
+.include {ROOT}/top/int1.spice
+.include {ROOT}/top/int2.spice
+
+vdd vdd 0 {vdd}
+vbias vbias 0 {vdd}
+ibias1 vbias ibias1 10u
+ibias2 vbias ibias2 5u
+ven en 0 {vdd}
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+
+vvcm vcm_s 0 {vdd / 2}
+rvcm vcm_s vcm 500
+vvcmi vcmi_s 0 {vdd / 4}
+rvcmi vcmi_s vcmi 500
+xdcm vcm 0 cap_cmim w=20u l=20u
+xdcmi vcmi 0 cap_cmim w=20u l=20u
+
+vin vin 0 dc {vdd / 2} ac 1
+rinp1 vin vinp1 50
+rinn1 vcm vinn1 50
+rinp2 vcm vinp2 50
+rinn2 vcm vinn2 50
+
+vd0 d0 0 {vdd}
+vd1 d1 0 {vdd}
+vd2 d2 0 {vdd}
+vd3 d3 0 {vdd}
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+
+vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph1d ph1d 0 {vdd}
+vph1db ph1db 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+vph2d ph2d 0 0
+vph2db ph2db 0 {vdd}
+
+xint1 vinp1 vinn1 outp1 outn1 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias1 en vdd 0 int1
+xint2 vinp2 vinn2 outp2 outn2 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias2 en vdd 0 int2
+
+* int1 load: the sampling branch of int2
+xlsnp outp1 ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlspp outp1 ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlsnn outn1 ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
+xlspn outn1 ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
+xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
+xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
+xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
+xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
+
+* dc paths as in the loop-gain benches; 1e9 H keeps them open down to a few hertz, below the band
+bsump1 shiftp1 0 v = v(outp1) - v(vcm) + v(vcmi)
+bsumn1 shiftn1 0 v = v(outn1) - v(vcm) + v(vcmi)
+lsump1 shiftp1 xint1.sump 1e9
+lsumn1 shiftn1 xint1.sumn 1e9
+bcmc1 shiftc1 0 v = (v(outp1) + v(outn1))/2 - v(vcm) + v(ibias1)
+lcmc1 shiftc1 xint1.xota.cmc 1e9
+bsump2 shiftp2 0 v = v(outp2) - v(vcm) + v(vcmi)
+bsumn2 shiftn2 0 v = v(outn2) - v(vcm) + v(vcmi)
+lsump2 shiftp2 xint2.sump 1e9
+lsumn2 shiftn2 xint2.sumn 1e9
+bcmc2 shiftc2 0 v = (v(outp2) + v(outn2))/2 - v(vcm) + v(ibias2)
+lcmc2 shiftc2 xint2.xota.cmc 1e9
+
+.nodeset v(outp1)={vdd / 2} v(outn1)={vdd / 2} v(outp2)={vdd / 2} v(outn2)={vdd / 2}
+.nodeset v(xint1.sump)={vdd / 4} v(xint1.sumn)={vdd / 4} v(xint2.sump)={vdd / 4} v(xint2.sumn)={vdd / 4}
+.nodeset v(ibias1)=0.45 v(ibias2)=0.45
+
+.control
+set num_threads=1
+option rshunt=1e10
+set wr_singlescale
+noise v(outp1,outn1) vin dec 10 10 1g
+setplot noise1
+wrdata noise_hold1.txt onoise_spectrum
+alter vph1 dc = 0
+alter vph1d dc = 0
+alter vph1b dc = {vdd}
+alter vph1db dc = {vdd}
+alter vph2 dc = {vdd}
+alter vph2d dc = {vdd}
+alter vph2b dc = 0
+alter vph2db dc = 0
+noise v(xint1.topp,xint1.topn) vin dec 10 10 1g
+setplot noise3
+wrdata noise_sum1.txt onoise_spectrum
+noise v(xint2.topp,xint2.topn) vin dec 10 10 1g
+setplot noise5
+wrdata noise_sum2.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def read_noise(path):
+    """Frequency (Hz) and one-sided noise density (V^2/Hz) of an ngspice noise spectrum."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 or len(table) < 50:
+        raise ValueError(f"{path}: expected a noise spectrum of two columns, found {table.shape}")
+    frequency, density = table[:, 0], table[:, 1]
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ValueError(f"{path}: the noise spectrum is not a rising, finite, positive table")
+    return frequency, density ** 2
+
+
+# all blocks of one sample
+
+def block_parameters(header, netlist, folder, vdd, temperature):
+    """Runs every block deck in folder and returns the loop's Parameters and the CPU seconds."""
+    folder = Path(folder)
+    cpu = 0.0
+
+    def simulate(name, text):
+        nonlocal cpu
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        cpu += run_ngspice(path, folder / f"{name}.log")
+        return (folder / f"{name}.log").read_text()
+
+    simulate("dac_units", dac_deck(header, netlist, vdd))
+    simulate("quantizer", quantizer_deck(header, netlist, THRESHOLD_PASSES))
+    simulate("curves", curve_deck(header, netlist))
+    simulate("step", step_deck(header, netlist, vdd))
+    simulate("noise", noise_deck(header, netlist, vdd))
+    return read_parameters(folder, vdd, temperature), cpu
+
+
+def read_parameters(folder, vdd, temperature):
+    """The loop's Parameters from the logs and tables of the block decks in folder."""
+    folder = Path(folder)
+    dac_log = (folder / "dac_units.log").read_text()
+    charge1 = unit_charges(dac_log, 1)
+    charge2 = unit_charges(dac_log, 2)
+    thresholds = threshold_errors((folder / "quantizer.log").read_text())
+    curve1, curve2 = read_curves(folder / "curves_up.txt", folder / "curves_down.txt")
+    steps, settled = settling_table((folder / "step.log").read_text())
+
+    return Parameters(
+        vdd=vdd,
+        temperature=temperature + 273.15,
+        # both plates of a unit swing by vdd, so the differential charge is 2 cu vdd
+        cu=float(np.mean(charge1) / (2 * vdd)),
+        dac1_units=charge1 / charge1.mean(),
+        dac2_units=charge2 / charge2.mean(),
+        threshold_errors=thresholds,
+        ota1_curve=curve1,
+        ota2_curve=curve2,
+        settling=(steps, settled),
+        ota1_noise=read_noise(folder / "noise_sum1.txt"),
+        ota1_hold_noise=read_noise(folder / "noise_hold1.txt"),
+        ota2_noise=read_noise(folder / "noise_sum2.txt"),
+    )
+
+
+def tone(vdd, cycles=CYCLES, bin_=TONE_BIN, level_db=-6.0):
+    index = np.arange(cycles)
+    return 10 ** (level_db / 20) * vdd * np.sin(2 * np.pi * bin_ * index / cycles)
+
+
+def term_table(parameters, seed=1):
+    """SNDR with every term, with each term off, and each term's in-band power alone (dBFS)."""
+    signal = tone(parameters.vdd)
+    band = CYCLES // (2 * OSR)
+
+    def run(terms):
+        codes, _, _ = Loop(parameters, terms=terms, seed=seed).run(signal)
+        return codes
+
+    table = {"sndr_db": sndr_db(run(TERMS), CYCLES / TONE_BIN, band)}
+    table["sndr_db_no_noise"] = sndr_db(run(TERMS - NOISE_TERMS), CYCLES / TONE_BIN, band)
+    for term in TERMS:
+        table[f"sndr_db_no_{term}"] = sndr_db(run(TERMS - {term}), CYCLES / TONE_BIN, band)
+    floor = in_band_power(run(frozenset()), CYCLES / TONE_BIN, band)
+    table["noise_dbfs_quantization"] = 10 * np.log10(floor)
+    for term in sorted(TERMS):
+        excess = in_band_power(run({term}), CYCLES / TONE_BIN, band) - floor
+        table[f"noise_dbfs_{term}"] = 10 * np.log10(excess) if excess > 0 else None
+    return table
 
 
 def main():
@@ -89,20 +502,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    dac = folder / "dac_units.sp"
-    dac.write_text(dac_deck(header, netlist, vdd))
-    cpu = run_ngspice(dac, folder / "dac_units.log")
-    weights = unit_weights((folder / "dac_units.log").read_text())
+    seed = int(os.environ["SIGNOFF_SEED"])
 
-    quantizer = folder / "quantizer.sp"
-    quantizer.write_text(quantizer_deck(header, netlist))
-    cpu += run_ngspice(quantizer, folder / "quantizer.log")
-    thresholds = threshold_errors((folder / "quantizer.log").read_text())
-
-    sndr = loop_sndr(vdd, temperature, weights, thresholds)
-    print("dac1_units: " + " ".join(f"{w:.5f}" for w in weights))
-    print("threshold_errors_lsb: " + " ".join(f"{e:+.4f}" for e in thresholds))
-    print(f"sndr_db = {sndr:.2f}")
+    parameters, cpu = block_parameters(header, netlist, folder, vdd, temperature)
+    print(parameters.summary())
+    for name, value in term_table(parameters, seed).items():
+        if value is None:
+            # alone, the term left no in-band power above the quantization floor of the same run
+            print(f"{name}: below the quantization floor")
+        else:
+            print(f"{name} = {value:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

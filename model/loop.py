@@ -1,90 +1,280 @@
-"""Behavioural model of the Spandel loop: two delaying SC integrators, 3-bit flash, DWA on DAC1."""
+"""Behavioural model of the Spandel loop: two delaying SC integrators, 3-bit flash, DWA on DAC1.
 
-from dataclasses import dataclass, field
+Capacitances are in units of Cu, charges in Cu times volts, voltages differential. Each error
+term reads its own parameter and can be left out through the terms argument of Loop.
+"""
+
+from bisect import bisect_right
+from dataclasses import dataclass, field, fields, replace
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
 LEVELS = 7
+CLOCK = 2.816e6
+
+TERMS = frozenset({
+    "dac1_mismatch", "dac2_mismatch", "thresholds",
+    "ota1_curve", "ota2_curve", "settling",
+    "ktc", "ota1_noise", "ota2_noise",
+})
+NOISE_TERMS = frozenset({"ktc", "ota1_noise", "ota2_noise"})
 
 
 @dataclass
-class Loop:
+class Parameters:
     vdd: float = 1.2
+    temperature: float = 300.0
+    cu: float = 200e-15
     cs1: float = 7.0
     cf1: float = 36.0
     cs2: float = 18.0
     cf2: float = 14.0
     lsb_divider: float = 14.0
-    cu: float = 200e-15
     dac1_units: np.ndarray = field(default_factory=lambda: np.ones(LEVELS))
     dac2_units: np.ndarray = field(default_factory=lambda: np.ones(LEVELS))
     threshold_errors: np.ndarray = field(default_factory=lambda: np.zeros(LEVELS))
-    gain1: float = np.inf
-    gain2: float = np.inf
-    settling1: float = 0.0
-    temperature: float = 300.0
-    ota1_noise_rms: float = 0.0
-    rotate: bool = True
-    seed: int = 1
+    # (input, output) of each OTA's static transfer in its feedback, rising in output
+    ota1_curve: tuple = None
+    ota2_curve: tuple = None
+    # (step size in V, fraction settled at the end of ph2), rising in step size
+    settling: tuple = None
+    # (frequency in Hz, one-sided density in V^2/Hz): summing-node noise in ph2, y1 noise in ph1
+    ota1_noise: tuple = None
+    ota1_hold_noise: tuple = None
+    ota2_noise: tuple = None
 
     @property
     def lsb(self):
         return self.vdd / self.lsb_divider
 
-    def thresholds(self):
-        ideal = (np.arange(1, LEVELS + 1) - 4) * self.lsb
-        return ideal + np.asarray(self.threshold_errors) * self.lsb
+    def summary(self):
+        lines = [f"cu_ff = {self.cu * 1e15:.2f}",
+                 "dac1_units: " + " ".join(f"{w:.5f}" for w in self.dac1_units),
+                 "dac2_units: " + " ".join(f"{w:.5f}" for w in self.dac2_units),
+                 "threshold_errors_lsb: " + " ".join(f"{e:+.4f}" for e in self.threshold_errors)]
+        for name, curve in (("ota1", self.ota1_curve), ("ota2", self.ota2_curve)):
+            if curve is not None:
+                inputs, outputs = curve
+                gain = np.gradient(outputs, inputs)
+                middle = int(np.argmin(np.abs(outputs)))
+                lines.append(f"{name}_gain_mid_db = {20 * np.log10(gain[middle]):.2f}")
+                lines.append(f"{name}_offset_mv = {np.interp(0.0, outputs, inputs) * 1e3:.4f}")
+        if self.settling is not None:
+            steps, settled = self.settling
+            lines.append("settled_after_ph2: " + " ".join(
+                f"{s:.3f}V:{1 - f:+.2e}" for s, f in zip(steps, settled)))
+        for name, noise in (("ota1", self.ota1_noise), ("ota1_hold", self.ota1_hold_noise),
+                            ("ota2", self.ota2_noise)):
+            if noise is not None:
+                frequency, density = noise
+                lines.append(f"{name}_noise_uv = {np.sqrt(np.trapezoid(density, frequency)) * 1e6:.2f}")
+        return "\n".join(lines)
 
-    def leak(self, gain, cs, cf):
-        # finite gain: the integrator keeps 1 - (cs + cf)/(A cf) of its state per cycle (first order)
-        if not np.isfinite(gain):
-            return 1.0, 1.0
-        beta = cf / (cf + cs + LEVELS)
-        return 1.0 - (cs + LEVELS) / (gain * cf), 1.0 - 1.0 / (gain * beta)
+
+def fold(noise, rate, frequency):
+    """One-sided density (V^2/Hz) of a continuous noise sampled at rate, at baseband frequencies.
+
+    The first image (rate - f) is added as it stands. Everything above rate is taken as spread
+    evenly over the band, which holds for a spectrum that is smooth over one clock interval, so
+    the sampled variance equals the continuous one."""
+    source, density = (np.asarray(x, dtype=float) for x in noise)
+    if np.any(frequency < 0) or np.any(frequency > rate / 2 * (1 + 1e-9)):
+        raise ValueError("baseband frequencies must lie between 0 and half the sample rate")
+    if source[-1] < 2 * rate:
+        raise ValueError("the noise spectrum must reach beyond twice the sample rate")
+
+    def at(f):
+        return np.exp(np.interp(np.log(np.maximum(f, source[0])), np.log(source), np.log(density)))
+
+    above = source >= rate
+    tail = np.trapezoid(density[above], source[above]) + np.interp(rate, source, density) * (
+        source[above][0] - rate)
+    return at(frequency) + at(rate - frequency) + tail / (rate / 2)
+
+
+def sampled_noise(noise, count, rng, rate=CLOCK):
+    """A sequence of count samples whose spectrum is the folded noise."""
+    grid = np.fft.rfftfreq(count, 1 / rate)
+    density = fold(noise, rate, grid)
+    density[0] = 0.0
+    white = np.fft.rfft(rng.standard_normal(count))
+    return np.fft.irfft(white * np.sqrt(density * rate / 2), n=count)
+
+
+class Integrator:
+    """Charge balance of one SC integrator around an OTA whose static curve gives the input
+    voltage u(y) that it needs for the output y.
+
+    The state x is the voltage across Cf, so x = y + u(y). In ph2, Cs and the DAC units (cd) join
+    the summing node, and Cf y + (Cf + Cs + cd) u(y) = Cf x + q; in ph1 only Cf remains on it."""
+
+    def __init__(self, cs, cf, cd, curve):
+        self.cf = cf
+        if curve is None:
+            self.ideal = True
+            return
+        self.ideal = False
+        inputs, outputs = (np.asarray(x, dtype=float) for x in curve)
+        if len(outputs) < 2 or np.any(np.diff(outputs) <= 0):
+            raise ValueError("the OTA curve must rise in output")
+        self.outputs = outputs.tolist()
+        self.integrating = (cf * outputs + (cf + cs + cd) * inputs).tolist()
+        self.holding = (cf * (outputs + inputs)).tolist()
+        self.needed = inputs.tolist()
+
+    @staticmethod
+    def _interpolate(value, xs, ys):
+        index = bisect_right(xs, value)
+        if index <= 0:
+            return ys[0]
+        if index >= len(xs):
+            return ys[-1]
+        x0, x1 = xs[index - 1], xs[index]
+        return ys[index - 1] + (value - x0) * (ys[index] - ys[index - 1]) / (x1 - x0)
+
+    def integrate(self, x, charge):
+        """Output at the end of ph2 and the new state, settled."""
+        if self.ideal:
+            y = x + charge / self.cf
+            return y, y
+        y = self._interpolate(self.cf * x + charge, self.integrating, self.outputs)
+        return y, y + self._interpolate(y, self.outputs, self.needed)
+
+    def hold(self, x):
+        """Output in ph1, where the state sits on Cf alone."""
+        if self.ideal:
+            return x
+        return self._interpolate(self.cf * x, self.holding, self.outputs)
+
+
+class Loop:
+    """The modulator loop on one set of parameters. Terms left out of terms are ideal, and so is a
+    term whose parameter is missing."""
+
+    def __init__(self, parameters=None, terms=TERMS, seed=1, rotate=True, **overrides):
+        parameters = parameters or Parameters()
+        if overrides:
+            parameters = replace(parameters, **overrides)
+        unknown = set(terms) - TERMS
+        if unknown:
+            raise ValueError(f"unknown terms: {sorted(unknown)}")
+        self.parameters = parameters
+        self.terms = frozenset(terms)
+        self.seed = seed
+        self.rotate = rotate
+
+    def __getattr__(self, name):
+        if name in {f.name for f in fields(Parameters)} | {"lsb"}:
+            return getattr(self.parameters, name)
+        raise AttributeError(name)
+
+    def uses(self, term, value=True):
+        return term in self.terms and value is not None
+
+    def thresholds(self):
+        p = self.parameters
+        ideal = (np.arange(1, LEVELS + 1) - 4) * p.lsb
+        if self.uses("thresholds"):
+            return ideal + np.asarray(p.threshold_errors, dtype=float) * p.lsb
+        return ideal
+
+    def dac_levels(self):
+        """DAC1 charge for each pointer and code, and DAC2 charge for each code, in Cu times vdd."""
+        p = self.parameters
+        unit1 = np.asarray(p.dac1_units, dtype=float) if self.uses("dac1_mismatch") else np.ones(LEVELS)
+        unit2 = np.asarray(p.dac2_units, dtype=float) if self.uses("dac2_mismatch") else np.ones(LEVELS)
+        dac1 = np.zeros((LEVELS, LEVELS + 1))
+        dac2 = np.zeros(LEVELS + 1)
+        for code in range(LEVELS + 1):
+            bits = np.arange(LEVELS) < code
+            dac2[code] = np.sum(np.where(bits, unit2, -unit2))
+            for pointer in range(LEVELS):
+                selected = np.roll(bits, pointer) if self.rotate else bits
+                dac1[pointer, code] = np.sum(np.where(selected, unit1, -unit1))
+        return dac1 * p.vdd, dac2 * p.vdd
+
+    def ktc_rms(self, cs, cd):
+        """kT/C of ph1 at an integrator's input (V rms): Cs and the DAC units are reset through
+        switches on both sides, 2 kT (Cs + Cd)/Cs^2 differential. The ph2 share, switches and OTA
+        together, is in the noise spectra."""
+        p = self.parameters
+        return np.sqrt(2 * BOLTZMANN * p.temperature * (cs + cd) / (cs ** 2 * p.cu))
+
+    def noise(self, count):
+        """Per-cycle noise: kT/C at each input, OTA1's summing-node noise in ph2 and its output
+        noise in ph1, OTA2's summing-node noise in ph2."""
+        p = self.parameters
+        rng = np.random.default_rng(self.seed)
+        draws = {name: rng.standard_normal(count) for name in ("ktc1", "ktc2")}
+        zero = np.zeros(count)
+        sequences = {name: zero for name in ("ktc1", "ktc2", "sum1", "hold1", "sum2")}
+        if self.uses("ktc"):
+            sequences["ktc1"] = draws["ktc1"] * self.ktc_rms(p.cs1, LEVELS)
+            sequences["ktc2"] = draws["ktc2"] * self.ktc_rms(p.cs2, LEVELS)
+        streams = {name: np.random.default_rng([self.seed, k]) for k, name in enumerate(("sum1", "hold1", "sum2"))}
+        if self.uses("ota1_noise", p.ota1_noise):
+            sequences["sum1"] = sampled_noise(p.ota1_noise, count, streams["sum1"])
+        if self.uses("ota1_noise", p.ota1_hold_noise):
+            sequences["hold1"] = sampled_noise(p.ota1_hold_noise, count, streams["hold1"])
+        if self.uses("ota2_noise", p.ota2_noise):
+            sequences["sum2"] = sampled_noise(p.ota2_noise, count, streams["sum2"])
+        return sequences
 
     def run(self, vin, y1_start=0.0, y2_start=0.0):
-        """vin: differential input per cycle (volts). Returns codes k and the integrator states."""
+        """vin: differential input per cycle (volts). Returns codes k and the integrator outputs
+        at the end of each ph2."""
+        p = self.parameters
         vin = np.asarray(vin, dtype=float)
-        n = len(vin)
-        rng = np.random.default_rng(self.seed)
-        thresholds = self.thresholds()
-        unit1 = np.asarray(self.dac1_units, dtype=float)
-        unit2 = np.asarray(self.dac2_units, dtype=float)
-        leak1, scale1 = self.leak(self.gain1, self.cs1, self.cf1)
-        leak2, scale2 = self.leak(self.gain2, self.cs2, self.cf2)
+        count = len(vin)
+        thresholds = self.thresholds().tolist()
+        dac1, dac2 = self.dac_levels()
+        dac1, dac2 = dac1.tolist(), dac2.tolist()
+        int1 = Integrator(p.cs1, p.cf1, LEVELS, p.ota1_curve if self.uses("ota1_curve") else None)
+        int2 = Integrator(p.cs2, p.cf2, LEVELS, p.ota2_curve if self.uses("ota2_curve") else None)
+        settling = p.settling if self.uses("settling", p.settling) else None
+        if settling is not None:
+            steps, settled = (np.asarray(x, dtype=float).tolist() for x in settling)
+        noise = self.noise(count)
+        input1 = (vin + noise["ktc1"]).tolist()
+        summing1 = ((p.cs1 + LEVELS) * noise["sum1"]).tolist()
+        hold1 = noise["hold1"].tolist()
+        ktc2 = noise["ktc2"].tolist()
+        summing2 = ((p.cs2 + LEVELS) * noise["sum2"]).tolist()
+        cs1, cs2 = p.cs1, p.cs2
 
-        # sampled noise of Cs1 and DAC1, both phases and both sides: about 12 kT/Cs1 differential
-        ktc = np.sqrt(12 * BOLTZMANN * self.temperature / (self.cs1 * self.cu))
-        noise = rng.normal(0.0, 1.0, n) * np.hypot(ktc, self.ota1_noise_rms)
+        codes = np.zeros(count, dtype=int)
+        y1_trace = np.zeros(count)
+        y2_trace = np.zeros(count)
+        x1, x2 = y1_start, y2_start
+        y1_held = y1_start
+        previous, pointer = 0, 0
+        for i in range(count):
+            # int2 samples y1 in ph1, before int1 takes this cycle's charge
+            sampled = y1_held + hold1[i]
 
-        codes = np.zeros(n, dtype=int)
-        y1_trace = np.zeros(n)
-        y2_trace = np.zeros(n)
-        y1, y2 = y1_start, y2_start
-        previous = 0
-        pointer = 0
-        for i in range(n):
-            # feedback of the decision taken at the end of the previous cycle
-            bits = np.arange(LEVELS) < previous
-            if self.rotate:
-                selected = np.roll(bits, pointer)
-                pointer = (pointer + previous) % LEVELS
+            # int1: input and the rotated DAC1 code of the previous decision
+            charge1 = cs1 * input1[i] - dac1[pointer][previous] + summing1[i]
+            y1, x1_settled = int1.integrate(x1, charge1)
+            if settling is not None:
+                fraction = Integrator._interpolate(abs(y1 - y1_held), steps, settled)
+                x1 = x1 + fraction * (x1_settled - x1)
+                y1 = y1_held + fraction * (y1 - y1_held)
             else:
-                selected = bits
-            dac1 = np.sum(np.where(selected, unit1, -unit1))
-            dac2 = np.sum(np.where(bits, unit2, -unit2))
+                x1 = x1_settled
+            if self.rotate:
+                pointer = (pointer + previous) % LEVELS
 
-            y1_previous = y1
-            charge1 = self.cs1 * (vin[i] + noise[i]) - dac1 * self.vdd
-            y1 = leak1 * y1 + scale1 * (1.0 - self.settling1) * charge1 / self.cf1
-            charge2 = self.cs2 * y1_previous - dac2 * self.vdd
-            y2 = leak2 * y2 + scale2 * charge2 / self.cf2
+            # int2: y1 of the cycle before and the plain DAC2 code
+            charge2 = cs2 * (sampled + ktc2[i]) - dac2[previous] + summing2[i]
+            y2, x2 = int2.integrate(x2, charge2)
 
-            previous = int(np.sum(y2 > thresholds))
+            # comparators decide as ph2 ends
+            previous = bisect_right(thresholds, y2)
             codes[i] = previous
             y1_trace[i] = y1
             y2_trace[i] = y2
+            y1_held = int1.hold(x1)
         return codes, y1_trace, y2_trace
 
 
@@ -109,14 +299,17 @@ def weighted_mean(codes):
     return float(np.sum(weights * code_value(codes)) / np.sum(weights))
 
 
-def sndr_db(codes, cycles_per_period, band_bins, harmonics=True):
-    """SNDR of a coherent sine in the first band_bins bins (Hann window, 3 bins of leakage kept)."""
+def band_powers(codes, cycles_per_period, band_bins):
+    """Power of a coherent sine and of everything else in the first band_bins bins (Hann window,
+    2 bins of leakage on each side of the tone and the first 3 bins left out), in units where a
+    full-scale sine has power 1/2."""
     values = code_value(codes)
     n = len(values)
     if n % cycles_per_period and n // cycles_per_period < 2:
         raise ValueError("record is too short for the tone")
     window = np.hanning(n)
     spectrum = np.abs(np.fft.rfft((values - np.mean(values)) * window)) ** 2
+    spectrum *= 2 / (n * np.sum(window ** 2))
     tone = int(round(n / cycles_per_period))
     if not 3 < tone < band_bins - 3:
         raise ValueError("tone lies outside the band")
@@ -124,4 +317,15 @@ def sndr_db(codes, cycles_per_period, band_bins, harmonics=True):
     in_band = np.sum(spectrum[3:band_bins + 1]) - signal
     if in_band <= 0:
         raise ValueError("no noise in band: record too short or constant")
+    return float(signal), float(in_band)
+
+
+def sndr_db(codes, cycles_per_period, band_bins, harmonics=True):
+    """SNDR of a coherent sine in the first band_bins bins."""
+    signal, in_band = band_powers(codes, cycles_per_period, band_bins)
     return float(10 * np.log10(signal / in_band))
+
+
+def in_band_power(codes, cycles_per_period, band_bins):
+    """In-band power other than the tone, relative to a full-scale sine."""
+    return band_powers(codes, cycles_per_period, band_bins)[1] / 0.5

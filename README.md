@@ -92,6 +92,7 @@ cores and 469 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 | `make logic-test` | logic testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic |
 | `make layout` | draws the OTA with its CMFB (build/layout/ota.gds) from layout/ota.tcl and the OTA's schematic |
+| `make sweep` | SNDR against input level, the spectrum at -6 dBFS and the overload level on the full loop model at ff_hot, outside CI, written to doc/sweep.md and doc/plots/ |
 | `make crossings` | the shortest bench of each block at six crossings of the ranges and three whole-circuit cases, outside CI, written to doc/crossings.md |
 
 ## Files
@@ -107,4 +108,4 @@ cores and 469 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 | layout/ | the Magic Tcl script of the drawn OTA |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults) |
-| doc/ | datasheet, design review, loop fit, CPU record, design failures |
+| doc/ | datasheet, design review, loop fit, loop model, CPU record, design failures |
