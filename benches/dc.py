@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from loop import Loop, weighted_mean  # noqa: E402
-from model import block_parameters  # noqa: E402
+from model import block_parameters, noise_seed  # noqa: E402
 from waves import cosim_skews, crossings, read_wrdata, run_ngspice, run_statistics  # noqa: E402
 
 PERIOD = 1 / 2.816e6
@@ -220,7 +220,7 @@ def main():
     blocks = folder / "model"
     blocks.mkdir(exist_ok=True)
     parameters, cpu = block_parameters(header, netlist, blocks, vdd, float(os.environ["SIGNOFF_TEMP"]))
-    seed = int(os.environ["SIGNOFF_SEED"])
+    seed = noise_seed(os.environ)
 
     path = folder / "dc.sp"
     path.write_text(deck(header, netlist, local_tops(folder), vdd, dcin, stop, clock))

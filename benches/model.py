@@ -495,6 +495,12 @@ def term_table(parameters, seed=1):
     return table
 
 
+def noise_seed(environ):
+    """The mismatch sample's seed for the noise terms; the nominal run has none and takes 1."""
+    value = environ["SIGNOFF_SEED"].strip()
+    return int(value) if value else 1
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -502,7 +508,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    seed = int(os.environ["SIGNOFF_SEED"])
+    seed = noise_seed(os.environ)
 
     parameters, cpu = block_parameters(header, netlist, folder, vdd, temperature)
     print(parameters.summary())

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import (monotonic_part, read_curves, read_noise, settling_table, step_timing, threshold_errors,
-                   unit_charges, unit_weights)
+from model import (monotonic_part, noise_seed, read_curves, read_noise, settling_table, step_timing,
+                   threshold_errors, unit_charges, unit_weights)
 
 
 def unit_log(values_p, values_n, dac=1):
@@ -144,3 +144,12 @@ def test_read_curves_rejects_a_short_sweep(tmp_path):
     np.savetxt(down, sweep_table(np.linspace(0, -1.2, 121))[:, :4])
     with pytest.raises(ValueError):
         read_curves(up, down)
+
+
+def test_noise_seed_of_a_sample_and_of_the_nominal_run():
+    assert noise_seed({"SIGNOFF_SEED": "7"}) == 7
+    assert noise_seed({"SIGNOFF_SEED": ""}) == 1
+    with pytest.raises(KeyError):
+        noise_seed({})
+    with pytest.raises(ValueError):
+        noise_seed({"SIGNOFF_SEED": "seven"})
