@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop import CLOCK, TERMS, Loop, code_value, sndr_db  # noqa: E402
 from model import CYCLES, OSR, TONE_BIN, read_parameters, tone  # noqa: E402
 
-LEVELS_DB = list(range(-90, -10, 5)) + list(range(-10, 1))
+LEVELS_DB = list(range(-90, -10, 5)) + list(range(-10, -1)) + [-1, -0.75, -0.5, -0.25, 0]
 SEED = 1
 
 
@@ -47,6 +47,14 @@ def overload(levels, sndr):
     for level, value in zip(levels[peak:], sndr[peak:]):
         if value < sndr[peak] - 6:
             return level
+    return None
+
+
+def dynamic_range(levels, sndr):
+    """Input level below full scale at which SNDR, rising, crosses 0 dB, by linear interpolation."""
+    for (low, high), (below, above) in zip(zip(levels, levels[1:]), zip(sndr, sndr[1:])):
+        if below < 0 <= above:
+            return -(low + (high - low) * (0 - below) / (above - below))
     return None
 
 
@@ -91,25 +99,28 @@ def main():
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
-    rows = "\n".join(f"| {level} | {value:.1f} |" for level, value in zip(LEVELS_DB, sndr))
+    rows = "\n".join(f"| {level:g} | {value:.1f} |" for level, value in zip(LEVELS_DB, sndr))
     peak = int(np.argmax(sndr))
-    limit_text = f"{limit} dBFS" if limit is not None else "above 0 dBFS (not reached)"
+    limit_text = f"{limit:g} dBFS" if limit is not None else "above 0 dBFS (not reached)"
+    span = dynamic_range(LEVELS_DB, sndr)
+    span_text = f"{span:.1f} dB" if span is not None else "not found in the sweep"
     table.write_text(f"""# SNDR against input level
 
 This file is written by benches/sweep.py (`make sweep`); edit the generator, not this file.
 
-The figures come from the loop model with every term (model/loop.py), on the parameters of one
-run of the model bench's block simulations at {folder.name} ({vdd:g} V, {temperature:g} C, the
-nominal sample without mismatch, extracted OTA) on commit {commit}. The tone lies in bin {TONE_BIN} of {CYCLES}
-cycles, the band is 22 kHz at OSR {OSR}, and the noise terms use seed {SEED}.
+The figures come from the loop model with every term (model/loop.py) on the parameters of one run
+of the model bench's block simulations at {folder.name} ({vdd:g} V, {temperature:g} C, nominal
+sample without mismatch, extracted OTA) on commit {commit}. The tone lies in bin {TONE_BIN} of
+{CYCLES} cycles, the band is 22 kHz at OSR {OSR}, and the noise terms use seed {SEED}.
 
 | input (dBFS) | SNDR (dB) |
 |---|---|
 {rows}
 
-The peak SNDR is {sndr[peak]:.1f} dB at {LEVELS_DB[peak]} dBFS. The overload level, where SNDR has
-fallen 6 dB below its peak, is {limit_text}. The spectrum at -6 dBFS is in plots/sweep_spectrum.png
-and the curve in plots/sweep_sndr.png.
+The peak SNDR is {sndr[peak]:.1f} dB at {LEVELS_DB[peak]:g} dBFS. The overload level, the lowest
+input above the peak at which SNDR has fallen 6 dB below it, is {limit_text}. SNDR crosses 0 dB
+{span_text} below full scale. The spectrum at -6 dBFS is in plots/sweep_spectrum.png and the curve
+in plots/sweep_sndr.png.
 """)
 
 
