@@ -4,7 +4,7 @@ This file is written by benches/sweep.py (`make sweep`); edit the generator, not
 
 The figures come from the loop model with every term (model/loop.py) on the parameters of one run
 of the model bench's block simulations at ff_hot (1.32 V, 85 C, nominal
-sample without mismatch, extracted OTA) on commit 9918032. The tone lies in bin 61 of
+sample without mismatch, extracted OTA) on commit 8529731. The tone lies in bin 61 of
 65536 cycles, the band is 22 kHz at OSR 64, and the noise terms use seed 1.
 
 | input (dBFS) | SNDR (dB) |
