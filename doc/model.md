@@ -71,7 +71,7 @@ in the circuit, enters int2 only, where it is shaped by int1.
 
 ## Block simulations and CPU time
 
-| deck | devices simulated | CPU at tt (one draw) |
+| deck | devices simulated | CPU, nominal sample at tt |
 |---|---|---|
 | dac_units | two DACs | 5 s |
 | quantizer | ladder, seven comparators, clkgen | 24 s |
@@ -80,8 +80,9 @@ in the circuit, enters int2 only, where it is shaped by int1.
 | noise | int1, int2, int2's sampling load | 5 s |
 | loop model, 21 runs of 2^16 cycles | | about 5 s |
 
-One draw takes 56 to 76 s of CPU (model bench runs below), against the aim of well under a
-minute. The dc bench runs the same block decks in a subfolder of its run before the whole
+The deck times come from single runs of each deck at tt while other simulations shared the
+machine. One whole draw took 55 to 97 s of CPU in the model bench runs below, more than the
+minute that a draw should stay well under, and the quantizer and step decks take most of it. The dc bench runs the same block decks in a subfolder of its run before the whole
 circuit, and its model_mean runs the model with every term on those parameters.
 
 ## Results
