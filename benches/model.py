@@ -306,8 +306,8 @@ def settling_table(log_text):
 # ota noise
 
 def noise_deck(header, netlist, vdd):
-    """Both integrators with their switches held, each OTA's differential summing-node noise in the
-    ph2 network and OTA1's output noise in the hold network."""
+    """Both integrators with their switches held: the noise across int2's sampling capacitors in
+    the ph1 network, and across each integrator's own sampling capacitor in the ph2 network."""
     return f"""* ota noise in the integrating networks for the loop model
 .include {header}
 .include {netlist}
@@ -365,6 +365,17 @@ xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
 xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 
+* noiseless probes of the voltage across each sampling capacitor, whose charge is what a phase
+* leaves behind. A pin voltage alone carries the switches' noise far above any bandwidth that
+* moves charge, and the voltage across cf also integrates the input pair's gate current noise,
+* which the loop takes as a tiny input current.
+ecsp1 csp1 0 xint1.topp xint1.botp 1
+ecsn1 csn1 0 xint1.topn xint1.botn 1
+ecsp2 csp2 0 xint2.topp xint2.botp 1
+ecsn2 csn2 0 xint2.topn xint2.botn 1
+eloadp loadp 0 loadtp loadbp 1
+eloadn loadn 0 loadtn loadbn 1
+
 * dc paths as in the loop-gain benches; 1e9 H keeps them open down to a few hertz, below the band
 bsump1 shiftp1 0 v = v(outp1) - v(vcm) + v(vcmi)
 bsumn1 shiftn1 0 v = v(outn1) - v(vcm) + v(vcmi)
@@ -387,7 +398,7 @@ lcmc2 shiftc2 xint2.xota.cmc 1e9
 set num_threads=1
 option rshunt=1e10
 set wr_singlescale
-noise v(outp1,outn1) vin dec 10 10 1g
+noise v(loadp,loadn) vin dec 10 10 10g
 setplot noise1
 wrdata noise_hold1.txt onoise_spectrum
 alter vph1 dc = 0
@@ -398,10 +409,10 @@ alter vph2 dc = {vdd}
 alter vph2d dc = {vdd}
 alter vph2b dc = 0
 alter vph2db dc = 0
-noise v(xint1.topp,xint1.topn) vin dec 10 10 1g
+noise v(csp1,csn1) vin dec 10 10 10g
 setplot noise3
 wrdata noise_sum1.txt onoise_spectrum
-noise v(xint2.topp,xint2.topn) vin dec 10 10 1g
+noise v(csp2,csn2) vin dec 10 10 10g
 setplot noise5
 wrdata noise_sum2.txt onoise_spectrum
 .endc

@@ -39,7 +39,8 @@ class Parameters:
     ota2_curve: tuple = None
     # (step size in V, fraction settled at the end of ph2), rising in step size
     settling: tuple = None
-    # (frequency in Hz, one-sided density in V^2/Hz): summing-node noise in ph2, y1 noise in ph1
+    # (frequency in Hz, one-sided density in V^2/Hz): noise across Cs1 and Cs2 in ph2, and across
+    # int2's sampling capacitors in ph1
     ota1_noise: tuple = None
     ota1_hold_noise: tuple = None
     ota2_noise: tuple = None
@@ -107,7 +108,8 @@ class Integrator:
     voltage u(y) that it needs for the output y.
 
     The state x is the voltage across Cf, so x = y + u(y). In ph2, Cs and the DAC units (cd) join
-    the summing node, and Cf y + (Cf + Cs + cd) u(y) = Cf x + q; in ph1 only Cf remains on it."""
+    the summing node, and Cf y + (Cf + Cs + cd) u(y) = Cf x + q; in ph1 only Cf remains on it.
+    Noise enters q as charge."""
 
     def __init__(self, cs, cf, cd, curve):
         self.cf = cf
@@ -202,8 +204,9 @@ class Loop:
         return np.sqrt(2 * BOLTZMANN * p.temperature * (cs + cd) / (cs ** 2 * p.cu))
 
     def noise(self, count):
-        """Per-cycle noise: kT/C at each input, OTA1's summing-node noise in ph2 and its output
-        noise in ph1, OTA2's summing-node noise in ph2."""
+        """Per-cycle noise: kT/C at each input, the noise that ph2 leaves across Cs and the DAC units
+        of each integrator (the OTAs and the ph2 switches), and the noise that int2 samples from
+        OTA1 in ph1."""
         p = self.parameters
         rng = np.random.default_rng(self.seed)
         draws = {name: rng.standard_normal(count) for name in ("ktc1", "ktc2")}

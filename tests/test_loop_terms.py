@@ -177,8 +177,8 @@ def test_ota_noise_lowers_sndr_by_its_share():
     loud, _, _ = Loop(Parameters(ota1_noise=white(1e-15)), terms={"ota1_noise"}).run(sine)
     quiet_power = in_band_power(quiet, cycles / 61, band)
     loud_power = in_band_power(loud, cycles / 61, band)
-    # 1e-15 V^2/Hz to 1 GHz is 1 mV^2 at the summing node and four times that at the input; the
-    # band keeps bins 3 to 512 less the tone's five
+    # 1e-15 V^2/Hz to 1 GHz is 1 mV^2 across Cs1, and Cs1 with the DAC units doubles it at the
+    # input; the band keeps bins 3 to 512 less the tone's five
     share = 2 * (band - 2 - 5) / cycles
     expected = 4 * 1e-15 * 1e9 * share / (1.2 ** 2 / 2)
     assert loud_power - quiet_power == pytest.approx(expected, rel=0.15)
