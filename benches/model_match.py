@@ -4,7 +4,8 @@ block simulations at the same corner.
 
 Usage: python3 benches/model_match.py DC_LOG DCIN MODEL_RUN_FOLDER [SEED]
 DC_LOG is the output of a dc run (its code_list line is read), MODEL_RUN_FOLDER a folder of the
-model bench holding its block logs, for example build/check/spec/model/tt.
+model bench holding its block logs, for example build/check/spec/model/tt, or the model subfolder
+of the dc run itself.
 """
 
 import sys
@@ -38,7 +39,8 @@ def main():
     dcin = float(sys.argv[2])
     folder = Path(sys.argv[3])
     seed = int(sys.argv[4]) if len(sys.argv) == 5 else 1
-    vdd, temperature = corner_of(folder)
+    # a dc run keeps its block decks in a subfolder beside its header
+    vdd, temperature = corner_of(folder if (folder / "header.spice").exists() else folder.parent)
     circuit = weighted_mean(codes)
     model = model_mean(read_parameters(folder, vdd, temperature), dcin, 2, seed)
     print(f"mean_code = {circuit:.6f}")

@@ -1,6 +1,6 @@
 """SNDR at -6 dBFS on the loop model for design changes that the stretch row could take, each on
 the parameters of model bench runs: OTA1 noise scaled, its flicker removed, the unit capacitor
-scaled, and each term off.
+doubled, and each noise term off.
 
 Usage: python3 benches/stretch.py MODEL_RUN_FOLDER [MODEL_RUN_FOLDER ...]
 Each folder holds the block logs of one corner and sample, for example
@@ -36,18 +36,25 @@ def without_flicker(noise):
     return frequency, np.where(frequency < FLICKER_CORNER, floor, density)
 
 
+def halved(p):
+    """Twice the unit capacitor with every noise spectrum halved: the ph2 switches' kT/C halves,
+    and so does the OTAs' white noise if their current doubles to settle twice the load."""
+    return replace(p, cu=2 * p.cu, ota1_noise=scaled(p.ota1_noise, 0.5),
+                   ota1_hold_noise=scaled(p.ota1_hold_noise, 0.5), ota2_noise=scaled(p.ota2_noise, 0.5))
+
+
 def variants(parameters):
     p = parameters
     yield "as drawn", p, TERMS
     yield "OTA1 noise power / 2", replace(p, ota1_noise=scaled(p.ota1_noise, 0.5)), TERMS
     yield "OTA1 noise power / 4", replace(p, ota1_noise=scaled(p.ota1_noise, 0.25)), TERMS
     yield "OTA1 flicker removed (chopped or CDS)", replace(p, ota1_noise=without_flicker(p.ota1_noise)), TERMS
-    yield "Cu x 2 (kT/C / 2, OTA noise unchanged)", replace(p, cu=2 * p.cu), TERMS
-    yield "Cu x 2 and OTA1 noise power / 4", replace(p, cu=2 * p.cu, ota1_noise=scaled(p.ota1_noise, 0.25)), TERMS
-    yield "Cu x 2 and OTA1 noise power / 8", replace(p, cu=2 * p.cu, ota1_noise=scaled(p.ota1_noise, 0.125)), TERMS
-    yield "OTA1 flicker removed and Cu x 2", replace(p, cu=2 * p.cu, ota1_noise=without_flicker(p.ota1_noise)), TERMS
-    yield "OTA1 flicker removed, its white noise power / 2, Cu x 2", replace(
-        p, cu=2 * p.cu, ota1_noise=scaled(without_flicker(p.ota1_noise), 0.5)), TERMS
+    yield "Cu x 2, ph1 kT/C alone halved", replace(p, cu=2 * p.cu), TERMS
+    yield "Cu x 2, every noise spectrum halved", halved(p), TERMS
+    yield "Cu x 2, every noise spectrum halved, OTA1 flicker removed", replace(
+        halved(p), ota1_noise=without_flicker(halved(p).ota1_noise)), TERMS
+    yield "Cu x 2, every noise spectrum halved, OTA1 noise power / 4 besides", replace(
+        halved(p), ota1_noise=scaled(halved(p).ota1_noise, 0.25)), TERMS
     yield "no noise terms", p, TERMS - NOISE_TERMS
     for term in sorted(NOISE_TERMS):
         yield f"without {term}", p, TERMS - {term}
