@@ -87,8 +87,9 @@ The ph1 one enters int2 only, where int1's gain shapes it, so its share is small
 
 The deck times come from single runs of each deck at tt while other simulations shared the
 machine. One whole draw took 51 to 92 s of CPU in the model bench runs below, more than the
-minute that a draw should stay well under, and the quantizer and step decks take most of it. The dc bench runs the same block decks in a subfolder of its run before the whole
-circuit, and its model_mean runs the model with every term on those parameters.
+minute that a draw should stay well under, and the quantizer and step decks take most of it.
+The dc bench runs the same block decks in a subfolder of its run before the whole circuit, and
+its model_mean runs the model with every term on those parameters.
 
 ## Results
 
