@@ -5,9 +5,10 @@
 * input pair and tail
 * pmos mirrors at 1.5 times the density of the first cut, which cuts their power-down leakage by a third
 xmtail src vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12
-* 0.5 um keeps the pair's drain conductance off the folding node
-xminp foldn inp src src sg13_lv_pmos w=80u l=0.5u ng=8
-xminn foldp inn src src sg13_lv_pmos w=80u l=0.5u ng=8
+* flicker sets the in-band noise: 160/0.75 um has three times the gate area of 80/0.5 um, which took
+* int1's in-band noise from 16.5 to 9.9 uV rms together with the longer output sources
+xminp foldn inp src src sg13_lv_pmos w=160u l=0.75u ng=16
+xminn foldp inn src src sg13_lv_pmos w=160u l=0.75u ng=16
 
 * folding sinks, about 58 uA on vbn and 15 uA on the cmfb gate
 * 4 um for the output resistance that sets the gain at 85 C
@@ -23,9 +24,9 @@ xmcasnn outn vcasn foldn vss sg13_lv_nmos w=40u l=1u ng=4
 xmcaspp outp vcasp topp vdd sg13_lv_pmos w=60u l=0.3u ng=6
 xmcaspn outn vcasp topn vdd sg13_lv_pmos w=60u l=0.3u ng=6
 
-* output current sources at 25 uA, at the tail density
-xmtopp topp vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=3
-xmtopn topn vbp vdd vdd sg13_lv_pmos w=27u l=1u ng=3
+* output current sources at 25 uA, at the tail's w/l; 2 um for a quarter of the flicker of 1 um
+xmtopp topp vbp vdd vdd sg13_lv_pmos w=54u l=2u ng=6
+xmtopn topn vbp vdd vdd sg13_lv_pmos w=54u l=2u ng=6
 
 * bias from the ibias current, 10 uA for ota1 and 5 uA for ota2
 xmdiode ibias ibias vss vss sg13_lv_nmos w=20u l=4u ng=2
