@@ -93,54 +93,49 @@ its model_mean runs the model with every term on those parameters.
 
 ## Results
 
-The figures below come from the model bench on commit cf88f4d, run as
+The figures below come from the model bench on commit f0e1936, whose OTA has the larger input
+pair and output sources (failures/model-sndr-ota-noise.md), run as
 `signoff sim signoff/spandel.toml model --corner C -j 2` for each corner with its own --out
-folder (build/model_tt, build/model_ss_cold, build/model_ff_hot), ten fixed-seed draws each,
-extracted OTA in the schematic of the rest. The noise terms draw their sequences from the
-sample's seed.
+folder (build/m2_tt, build/m2_ss_cold, build/m2_ff_hot), ten fixed-seed draws each, extracted OTA
+in the schematic of the rest. The noise terms draw their sequences from the sample's seed.
 
-| corner | sndr, worst draw | sndr, all draws | same draw, every noise term off | same draw, without ota1_noise | same draw, without ktc |
+| corner | sndr, worst draw | sndr, all draws | every noise term off | without ota1_noise | without ktc |
 |---|---|---|---|---|---|
-| tt | 77.96 dB (8) | 77.96 to 78.92 | 89.48 | 86.24 | 80.23 |
-| ss_cold | 78.29 dB (8) | 78.29 to 79.52 | 89.29 | 86.88 | 80.66 |
-| ff_hot | 77.64 dB (8) | 77.64 to 78.63 | 88.89 | 85.96 | 79.97 |
+| tt | 79.23 dB (7) | 79.23 to 80.05 | 89.10 to 90.27 | 86.49 to 87.26 | 82.13 to 82.91 |
+| ss_cold | 79.76 dB (3) | 79.76 to 80.55 | 89.03 to 90.36 | 86.58 to 87.70 | 82.53 to 83.36 |
+| ff_hot | 78.85 dB (8) | 78.85 to 79.97 | 89.54 to 90.51 | 85.93 to 86.97 | 81.71 to 82.67 |
 
-The sndr row (78 dB) is missed at tt (one draw) and at ff_hot (two draws) and met at ss_cold; the
-failure is recorded in failures/model-sndr-ota-noise.md. The sndr_stretch row (84 dB) is missed
-at every corner. Draw 8 is the worst at all three corners, but with every noise term off it is
-not the lowest (89.48 dB at tt against 89.40 dB for draw 9). The worst figure is therefore set by
-the noise sequence of that seed more than by its mismatch, and other seeds move it by a few tenths
-of a dB (78.0 to 78.5 dB for draw 8 with seeds 1 to 3 in the stretch table below).
+The sndr row (78 dB) is met on every draw at every corner, by 0.85 dB at ff_hot. The
+sndr_stretch row (84 dB) is missed at every corner. The worst draw is set by the noise sequence
+of its seed more than by its mismatch, and other seeds move it by a few tenths of a dB.
 
-In-band power that each term adds alone to the quantization floor (-96.1 dBFS), worst draw of each
-corner, in dBFS:
+In-band power that each term adds alone to the quantization floor (-96.1 dBFS), over the ten
+draws, in dBFS. The other terms add nothing measurable alone in these runs.
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1_noise | -86.7 | -87.2 | -86.8 |
-| ktc | -96.2 | -96.0 | -95.0 |
-| ota2_curve | -104.4 | -106.9 | -99.3 |
-| dac1_mismatch (rotated) | -104.7 | -115.2 | -105.4 |
-| thresholds | -106.0 | -106.0 | -103.5 |
-| ota1_curve | -108.0 | below the floor | -105.6 |
-| settling | below the floor | -103.3 | -123.1 |
-| dac2_mismatch, ota2_noise | below the floor | below the floor | below the floor |
+| ota1_noise | -90.2 to -89.0 | -90.7 to -89.6 | -89.6 to -88.5 |
+| ktc | -96.7 to -95.0 | -96.7 to -95.7 | -96.2 to -94.5 |
 
 The block figures of the same draws:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cu from the DAC1 unit charge | 199.9 fF | 219.8 fF | 179.7 fF |
-| OTA1, OTA2 gain at mid-range (curve slope) | 54.7, 55.7 dB | 55.4, 56.8 dB | 54.4, 55.3 dB |
-| unsettled fraction at the end of ph2 | -1.0e-4 to +2e-5 | -1.6e-4 to +1.9e-5 | -7e-5 to +2.2e-5 |
-| noise across Cs1 in ph2, 10 Hz to 10 GHz | 99.5 uV rms | 83.4 uV rms | 116.6 uV rms |
-| noise across Cs2 in ph2 | 66.8 uV rms | 55.9 uV rms | 76.9 uV rms |
-| CPU of one draw, block decks and model | 51 to 67 s | 68 to 92 s | 51 to 63 s |
+| Cu from the DAC1 unit charge | 200.0 fF | 219.8 fF | 179.8 fF |
+| OTA1, OTA2 gain at mid-range (curve slope) | 55.8, 56.6 dB | 56.6, 57.6 dB | 55.6, 56.2 dB |
+| noise across Cs1 in ph2, 10 Hz to 10 GHz | 95.6 uV rms | 79.7 uV rms | 112.9 uV rms |
+| noise across Cs2 in ph2 | 63.4 uV rms | 52.9 uV rms | 73.7 uV rms |
+| CPU of one draw, block decks and model | 64 to 84 s | 68 to 86 s | 55 to 79 s |
 
-OTA1's noise density across Cs1 is about 190 nV/sqrt(Hz) at 1 kHz at tt, mostly flicker of the
-input pair. It reaches the input doubled by the DAC units on the summing node, so OTA1 noise is
-the largest term at every corner. The unsettled fraction is at the resolution of the simulation
-(reltol 1e-4), so settling and slewing are not a limit.
+Before the OTA change (commit cf88f4d, input pair 80/0.5 um, output sources 27/1 um) the same
+runs gave 77.96, 78.29 and 77.64 dB in the worst draw, with ota1_noise at -86.7 to -87.2 dBFS.
+In band, `.noise` of int1 at tt then gave 16.5 uV rms across Cs1 from 10 Hz to 22 kHz, 98 % of it
+flicker: the input pair 75 %, the output sources 19 %, the CMFB and folding sinks the rest. With
+three times the pair's gate area and four times the sources' it gives 9.9 uV rms. The wideband
+part, folded into the band by the sampling, now weighs about as much as the flicker, and it grows
+slightly with the pair's transconductance, so the in-band term fell by 2.3 dB rather than the
+4.5 dB of the flicker alone. The unsettled fraction at the end of ph2 stays at the resolution of
+the simulation (reltol 1e-4), so settling and slewing are not a limit.
 
 The dc bench at tt and dcin 0.05 (`signoff sim signoff/spandel.toml dc --corner tt --samples 0
 --at dcin=0.05` on commit 9918032, schematic with the extracted OTA) gave a weighted mean code of
@@ -156,7 +151,8 @@ with the lowest worst draw, are in sweep.md (`make sweep`).
 The stretch row needs about -90 dBFS of in-band error besides quantization. OTA1 noise is the
 largest term at every corner and ph1 kT/C the second. The table gives the SNDR at -6 dBFS of the
 worst draw of each corner (draw 8) with a design change applied to its parameters, the worst of
-three noise seeds, from `python3 benches/stretch.py` on the three model runs above. Doubling Cu
+three noise seeds, from `python3 benches/stretch.py` on the three model runs of commit cf88f4d,
+before the OTA change. Doubling Cu
 doubles OTA1's load, so its current must about double to keep the 150 ns settling row, and the
 rows with every noise spectrum halved assume that.
 
@@ -179,3 +175,9 @@ No single change reaches 84 dB. Halving OTA1's noise power or removing its flick
 correlated double sampling) each gives about 2 dB and restores the 78 dB row. The stretch needs
 twice the unit capacitor with twice the OTA current, and OTA1's noise power cut by a further 4
 (a larger input pair for the flicker), which gives 83.7 to 84.5 dB.
+
+The first change tried on the circuit is the larger input pair and output sources of f0e1936,
+which cut OTA1's in-band noise power by 2.3 dB rather than the factor of 4 in the table, because
+the folded wideband noise remains. It gives 79.23, 79.76 and 78.85 dB in the worst draw at tt,
+ss_cold and ff_hot. Doubling Cu needs a second DAC, sampling and feedback array, twice the OTA
+current within the 0.65 mW that the stretch allows, and a new layout, and has not been tried.

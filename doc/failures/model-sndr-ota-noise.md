@@ -28,7 +28,12 @@ by a hand estimate, and OTA1's ph1 and ph2 noise are drawn independently. The wo
 by the noise sequence of its seed, which moves the figure by a few tenths of a dB.
 
 ## Fix
-None here: the circuit is not changed, and the row stays unmet in signoff/pending. The stretch
-table in doc/model.md gives the model's figures for the changes that would close it. Halving
-OTA1's noise power or removing its flicker by chopping or correlated double sampling gives about
-2 dB each, which restores the row at every corner.
+The flicker was cut at the devices that make it. In-band `.noise` of int1 at tt (10 Hz to 22 kHz
+across Cs1, schematic OTA) gave 16.5 uV rms, 98 % of it flicker: the input pair 75 %, the PMOS
+output sources 19 %, the CMFB and folding sinks the rest. The input pair went from 80/0.5 um to
+160/0.75 um (three times the gate area) and the output sources from 27/1 um to 54/2 um (four
+times, the same w/l), which gives 9.9 uV rms in band (commit f0e1936). The model bench then gives
+79.23, 79.76 and 78.85 dB in the worst draw at tt, ss_cold and ff_hot (doc/model.md). The OTA
+rows stay met, and gain, range and settling improve: ota1_gain 55.88 dB, ota1_swing 0.607 V,
+int1_settle 57.3 ns at tt on the extracted OTA, and ota1_swing_low 0.413 V at ss, 85 C, 1.08 V
+(0.379 V before). signoff/ota.toml passes DRC, LVS and its gain row on the new drawing.
