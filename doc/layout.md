@@ -26,7 +26,7 @@ Each row has a gate channel below it and a drain and source channel above it. Ev
 
 ## Matching
 
-Matched pairs are interdigitated ABBA in one row, so each half has its centroid on the row's axis. A pair with an odd finger count is split into twice as many fingers of half the width (the output sources xmtopp/xmtopn, 3 fingers of 9 um each drawn as 6 of 4.5 um), because an odd count cannot share a centroid in one row. The CMFB sinks sit in the middle of the sink row with the sinks split evenly on both sides. The input pair's dummies have gate, source and drain on src, so the LVS compare drops them and they put no junction bias on the src well. The capacitors and CMFB switches are mirrored about the axis.
+Matched pairs are interdigitated ABBA in one row, so each half has its centroid on the row's axis. A pair with an odd finger count is split into twice as many fingers of half the width, because an odd count cannot share a centroid in one row. No pair of the present schematic has one. The CMFB sinks sit in the middle of the sink row with the sinks split evenly on both sides. The input pair's dummies have gate, source and drain on src, so the LVS compare drops them and they put no junction bias on the src well. The capacitors and CMFB switches are mirrored about the axis.
 
 ## Sign-off
 
@@ -34,16 +34,16 @@ Matched pairs are interdigitated ABBA in one row, so each half has its centroid 
 |---|---|
 | DRC, kit KLayout deck | zero errors |
 | LVS, netgen | matched |
-| pex, capacitance only | done, ota.wiring_fF = 1253 fF |
-| area | ota.area_um2 = 39790 um2 |
+| pex, capacitance only | done, ota.wiring_fF = 1363 fF |
+| area | ota.area_um2 = 40563 um2 |
 | fault tests/faults/ota_layout_crossed_pair.patch | lvs fails |
 
-All figures come from `signoff run signoff/ota.toml` on the OTA of 66cfadd, with the CMFB precharge switches to vcm at 8/16 um. The row ota_alone_gain holds benches/ota_open.sp, the OTA alone on the extracted netlist with 2 pF on each output, DC feedback through 1 MH inductors, the input common mode at vdd/4 and ph1 held on.
+All figures come from `signoff run signoff/ota.toml` on the OTA of f0e1936, with the input pair at 160/0.75 um and the output sources at 54/2 um. The row ota_alone_gain holds benches/ota_open.sp, the OTA alone on the extracted netlist with 2 pF on each output, DC feedback through 1 MH inductors, the input common mode at vdd/4 and ph1 held on.
 
 | Corner | gain_db | ugf_mhz | ota_ua |
 |---|---|---|---|
-| tt | 54.59 | 41.4 | 165.5 |
-| ss_cold | 55.35 | 47.9 | 148.1 |
-| ff_hot | 54.31 | 39.3 | 177.3 |
+| tt | 55.80 | 45.7 | 168.5 |
+| ss_cold | 56.56 | 53.4 | 152.0 |
+| ff_hot | 55.54 | 43.1 | 179.5 |
 
 The wire loads (cparasitic lines) were removed from the schematic when the layout existed, because the extracted netlist carries the drawn capacitance in their place. Magic numbers the extracted devices, so the CMFB capacitors carry no schematic names in build/extracted/ota.spice.
