@@ -1,0 +1,183 @@
+# Loop model
+
+The loop model (model/loop.py) runs the modulator cycle by cycle in Python: two delaying SC
+integrators, the seven comparators and both DACs, with DAC1 rotated by data-weighted averaging.
+Every error term takes its parameter from block simulations that the model bench
+(benches/model.py) runs at the same corner and mismatch sample through the netlist that signoff
+hands over, so the first OTA is its extracted netlist. The sndr and sndr_stretch rows read its
+sndr_db, and the dc bench compares the whole circuit's weighted mean code with the same model
+(model_match).
+
+## Loop equations
+
+Capacitances are in units of Cu and voltages are differential. The state of each integrator is
+the voltage x across its feedback capacitor, which holds its charge through ph1. The OTA's static
+curve u(y) is the differential input that the OTA needs for the output y in its feedback
+network. In ph2 the sampling capacitor Cs and the seven DAC units (Cd = 7 Cu) join the summing
+node, and charge balance gives the output y at the end of ph2:
+
+    Cf y + (Cf + Cs + Cd) u(y) = Cf x + Cs (vin + n_ktc) - q_dac + (Cs + Cd) n_ota
+    x' = y + u(y)
+
+In ph1 only Cf remains on the summing node, so the held output solves Cf (y + u(y)) = Cf x'. The
+equation is solved by interpolation in the swept curve, and an output beyond the end of the sweep
+stays at the end, which is how the OTA saturates in the model.
+
+Incomplete settling and slewing scale the change of state in ph2 by the settled fraction s of a
+step of the same size, x' = x + s (x'_settled - x). int2 samples int1's held output in ph1, plus
+OTA1's output noise there, and integrates it in the same way with its own curve. The comparators
+decide on y2 at the end of ph2 against thresholds (k - 4 + e_k) vdd/14. DAC1 takes the code of the
+previous decision rotated by the pointer, which then advances by the code modulo 7. DAC2 takes the
+plain code.
+
+## Terms
+
+Each term can be left out (the terms argument of Loop), and a term whose parameter is missing is
+ideal. The model bench prints the SNDR with every term, with each term left out
+(sndr_db_no_TERM) and with all noise left out (sndr_db_no_noise), and the in-band power that each
+term adds alone to the quantization floor of the same run (noise_dbfs_TERM, relative to a
+full-scale sine). A term that adds nothing measurable alone is printed as below the floor.
+
+| term | parameter | block simulation |
+|---|---|---|
+| dac1_mismatch, dac2_mismatch | charge of each unit relative to the mean of its DAC | dac_units: DAC1 and DAC2 side by side, each unit stepped in turn, charge into the top-plate sources |
+| thresholds | e_k of comparators 1 to 7 in LSB | quantizer: the quantizer bench's bisection, cut to 5 halvings (1/32 LSB) |
+| ota1_curve, ota2_curve | u(y) of each OTA | curves: the ota_swing circuit, hold network, DC offset swept from -1.2 to 1.2 V in 10 mV steps |
+| settling | settled fraction s against step size | step: int1 with clkgen and int2's sampling load, steps of -5 and +9 units of vdd/36 |
+| ktc | 2 kT (Cs + Cd)/(Cs^2 Cu), ph1 sampling of both sides, at the corner's temperature | Cu from the mean DAC1 unit charge |
+| ota1_noise | OTA1 and ph2 switch noise across Cs1, and across int2's sampling capacitors in ph1 | noise: `.noise` of both integrators with their switches held |
+| ota2_noise | OTA2 and ph2 switch noise across Cs2 | noise |
+
+The step deck holds each measured ph2 for 120 ns beyond its normal width, so that the value at
+the normal end of ph2 and the settled value come from one transient. The normal width is taken
+from the first cycle of the same run, so the fraction follows the corner's own phases.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices make no noise in transient, so the noise
+terms are an estimate from `.noise`. The integrators are biased as in the loop-gain benches, with
+the switches held in the ph2 network, and the differential noise density is taken across each
+integrator's sampling capacitor (top plate less bottom plate, through noiseless controlled
+sources) from 10 Hz to 10 GHz. The charge that ph2 leaves behind is this voltage times Cs plus the
+DAC units, which takes the DAC units' own switch noise as fully correlated with that of Cs, so it
+errs high. The spectrum holds OTA noise, flicker included, and the ph2 switches' kT/C, and the
+ktc term counts ph1 alone. Neither a summing-node pin nor the voltage across Cf serves here. The
+pin carries the switches' noise far above any bandwidth that moves charge, and the voltage
+across Cf integrates the input pair's gate current noise, which in the modulator is a tiny input
+current that the loop removes. The noise that int2 samples from OTA1 in ph1 is taken across int2's
+sampling capacitors in the ph1 network and added to int2's input.
+
+The density is folded as a clocked circuit samples it: at each frequency f of the band the
+sampled density is S(f) + S(fs - f), plus everything above fs spread evenly over the band, so the
+sampled variance equals the continuous one and flicker below fs/2 stays where it is. A sequence
+with that spectrum is drawn from the sample's seed and added once per cycle. The ph1 and ph2
+sequences are drawn independently, although in the circuit they share OTA1's low-frequency noise.
+The ph1 one enters int2 only, where int1's gain shapes it, so its share is small either way.
+
+## Block simulations and CPU time
+
+| deck | devices simulated | CPU, nominal sample at tt |
+|---|---|---|
+| dac_units | two DACs | 5 s |
+| quantizer | ladder, seven comparators, clkgen | 24 s |
+| curves | int1, int2, int2's sampling load | 5 s |
+| step | int1, clkgen, int2's sampling load | 23 s |
+| noise | int1, int2, int2's sampling load | 5 s |
+| loop model, 21 runs of 2^16 cycles | | about 5 s |
+
+The deck times come from single runs of each deck at tt while other simulations shared the
+machine. One whole draw took 51 to 92 s of CPU in the model bench runs below, more than the
+minute that a draw should stay well under, and the quantizer and step decks take most of it.
+The dc bench runs the same block decks in a subfolder of its run before the whole circuit, and
+its model_mean runs the model with every term on those parameters.
+
+## Results
+
+The figures below come from the model bench on commit f0e1936, whose OTA has the larger input
+pair and output sources (failures/model-sndr-ota-noise.md), run as
+`signoff sim signoff/spandel.toml model --corner C -j 2` for each corner with its own --out
+folder (build/m2_tt, build/m2_ss_cold, build/m2_ff_hot), ten fixed-seed draws each, extracted OTA
+in the schematic of the rest. The noise terms draw their sequences from the sample's seed.
+
+| corner | sndr, worst draw | sndr, all draws | every noise term off | without ota1_noise | without ktc |
+|---|---|---|---|---|---|
+| tt | 79.23 dB (7) | 79.23 to 80.05 | 89.10 to 90.27 | 86.49 to 87.26 | 82.13 to 82.91 |
+| ss_cold | 79.76 dB (3) | 79.76 to 80.55 | 89.03 to 90.36 | 86.58 to 87.70 | 82.53 to 83.36 |
+| ff_hot | 78.85 dB (8) | 78.85 to 79.97 | 89.54 to 90.51 | 85.93 to 86.97 | 81.71 to 82.67 |
+
+The sndr row (78 dB) is met on every draw at every corner, by 0.85 dB at ff_hot. The
+sndr_stretch row (84 dB) is missed at every corner. The worst draw is set by the noise sequence
+of its seed more than by its mismatch, and other seeds move it by a few tenths of a dB.
+
+In-band power that each term adds alone to the quantization floor (-96.1 dBFS), over the ten
+draws, in dBFS. The other terms add nothing measurable alone in these runs.
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1_noise | -90.2 to -89.0 | -90.7 to -89.6 | -89.6 to -88.5 |
+| ktc | -96.7 to -95.0 | -96.7 to -95.7 | -96.2 to -94.5 |
+
+The block figures of the same draws:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cu from the DAC1 unit charge | 200.0 fF | 219.8 fF | 179.8 fF |
+| OTA1, OTA2 gain at mid-range (curve slope) | 55.8, 56.6 dB | 56.6, 57.6 dB | 55.6, 56.2 dB |
+| noise across Cs1 in ph2, 10 Hz to 10 GHz | 95.6 uV rms | 79.7 uV rms | 112.9 uV rms |
+| noise across Cs2 in ph2 | 63.4 uV rms | 52.9 uV rms | 73.7 uV rms |
+| CPU of one draw, block decks and model | 64 to 84 s | 68 to 86 s | 55 to 79 s |
+
+Before the OTA change (commit cf88f4d, input pair 80/0.5 um, output sources 27/1 um) the same
+runs gave 77.96, 78.29 and 77.64 dB in the worst draw, with ota1_noise at -86.7 to -87.2 dBFS.
+In band, `.noise` of int1 at tt then gave 16.5 uV rms across Cs1 from 10 Hz to 22 kHz, 98 % of it
+flicker: the input pair 75 %, the output sources 19 %, the CMFB and folding sinks the rest. With
+three times the pair's gate area and four times the sources' it gives 9.9 uV rms. The wideband
+part, folded into the band by the sampling, now weighs about as much as the flicker, and it grows
+slightly with the pair's transconductance, so the in-band term fell by 2.3 dB rather than the
+4.5 dB of the flicker alone. The unsettled fraction at the end of ph2 stays at the resolution of
+the simulation (reltol 1e-4), so settling and slewing are not a limit.
+
+The dc bench at tt and dcin 0.05 (`signoff sim signoff/spandel.toml dc --corner tt --samples 0
+--at dcin=0.05` on commit 9918032, schematic with the extracted OTA) gave a weighted mean code of
+0.050049 against 0.049441 from the model on its own block decks, a model_match of 0.061 %FS
+(0.5 %FS allowed), in 1690 s of CPU. benches/model_match.py repeats the model part on the codes
+that a dc run printed, and gives the same 0.0607 %FS on cf88f4d's model.
+
+SNDR against input level, the spectrum at -6 dBFS and the overload level at ff_hot, the corner
+with the lowest worst draw, are in sweep.md (`make sweep`).
+
+## Stretch row
+
+The stretch row needs about -90 dBFS of in-band error besides quantization. OTA1 noise is the
+largest term at every corner and ph1 kT/C the second. The table gives the SNDR at -6 dBFS of the
+worst draw of each corner (draw 8) with a design change applied to its parameters, the worst of
+three noise seeds, from `python3 benches/stretch.py` on the three model runs of commit cf88f4d,
+before the OTA change. Doubling Cu
+doubles OTA1's load, so its current must about double to keep the 150 ns settling row, and the
+rows with every noise spectrum halved assume that.
+
+| change | tt_sample_8 | ss_cold_sample_8 | ff_hot_sample_8 |
+|---|---|---|---|
+| as drawn | 78.1 | 78.5 | 78.0 |
+| OTA1 noise power / 2 | 80.1 | 80.6 | 79.8 |
+| OTA1 noise power / 4 | 81.7 | 82.3 | 81.6 |
+| OTA1 flicker removed (chopped or CDS) | 80.1 | 80.7 | 79.7 |
+| Cu x 2, ph1 kT/C alone halved | 78.9 | 79.3 | 78.7 |
+| Cu x 2, every noise spectrum halved | 80.9 | 81.4 | 80.7 |
+| Cu x 2, every noise spectrum halved, OTA1 flicker removed | 82.6 | 83.4 | 82.5 |
+| Cu x 2, every noise spectrum halved, OTA1 noise power / 4 besides | 84.3 | 84.5 | 83.7 |
+| no noise terms | 89.5 | 89.3 | 88.9 |
+| without ktc | 80.8 | 81.0 | 80.5 |
+| without ota1_noise | 86.2 | 86.9 | 86.5 |
+| without ota2_noise | 78.1 | 78.6 | 78.0 |
+
+No single change reaches 84 dB. Halving OTA1's noise power or removing its flicker (chopping or
+correlated double sampling) each gives about 2 dB and restores the 78 dB row. The stretch needs
+twice the unit capacitor with twice the OTA current, and OTA1's noise power cut by a further 4
+(a larger input pair for the flicker), which gives 83.7 to 84.5 dB.
+
+The first change tried on the circuit is the larger input pair and output sources of f0e1936,
+which cut OTA1's in-band noise power by 2.3 dB rather than the factor of 4 in the table, because
+the folded wideband noise remains. It gives 79.23, 79.76 and 78.85 dB in the worst draw at tt,
+ss_cold and ff_hot. Doubling Cu needs a second DAC, sampling and feedback array, twice the OTA
+current within the 0.65 mW that the stretch allows, and a new layout, and has not been tried.
