@@ -1,7 +1,7 @@
-"""Datasheet plots from a dc bench run folder (one holding waves.txt) and from the loop model,
-with the DAC units and thresholds of a model bench run's log where one is given.
+"""Datasheet plots of the whole circuit from a dc bench run folder (one holding waves.txt). The
+loop model's spectrum and SNDR curve are drawn by benches/sweep.py.
 
-Usage: python3 benches/plots.py DC_RUN_FOLDER OUTPUT_FOLDER [MODEL_LOG]
+Usage: python3 benches/plots.py DC_RUN_FOLDER OUTPUT_FOLDER
 """
 
 import sys
@@ -14,10 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from dc import SAVED  # noqa: E402
-from loop import Loop, code_value, sndr_db  # noqa: E402
 from waves import crossings, read_wrdata  # noqa: E402
 
 WAKE_BEFORE = 0.3e-6
@@ -99,54 +97,8 @@ def wake_up(folder, output):
     plt.close(figure)
 
 
-def model_parameters(log):
-    """DAC1 unit weights and threshold errors (LSB) that a model bench run printed."""
-    text = Path(log).read_text()
-    found = {}
-    for name in ("dac1_units", "threshold_errors_lsb"):
-        lines = [line for line in text.splitlines() if line.startswith(name + ":")]
-        if len(lines) != 1:
-            raise ValueError(f"{log}: {name} printed {len(lines)} times, expected once")
-        found[name] = np.array([float(value) for value in lines[0].split(":", 1)[1].split()])
-        if len(found[name]) != 7:
-            raise ValueError(f"{log}: {name} has {len(found[name])} values, expected 7")
-    return found["dac1_units"], found["threshold_errors_lsb"]
-
-
-def spectrum(output, model_log=None, cycles=2 ** 16, tone=61):
-    # tt: 1.2 V and 27 C, as the model bench runs it there
-    if model_log:
-        units, thresholds = model_parameters(model_log)
-        loop = Loop(vdd=1.2, dac1_units=units, threshold_errors=thresholds, temperature=300.15)
-        blocks = f"DAC1 units and thresholds of {Path(model_log).parent.name}"
-    else:
-        loop = Loop(vdd=1.2, temperature=300.15)
-        blocks = "ideal blocks"
-    signal = 0.5 * loop.vdd * np.sin(2 * np.pi * tone * np.arange(cycles) / cycles)
-    codes, _, _ = loop.run(signal)
-    sndr = sndr_db(codes, cycles / tone, cycles // (2 * 64))
-    values = code_value(codes)
-    window = np.hanning(cycles)
-    power = np.abs(np.fft.rfft(values * window)) ** 2
-    power /= power.max()
-    frequency = np.arange(len(power)) * 2.816e6 / cycles
-
-    figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-20), lw=0.5)
-    axis.axvline(22e3, color="gray", lw=0.8, ls="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("dB relative to the tone")
-    axis.set_title(f"Loop model, {blocks}\n-6 dBFS at 2.62 kHz, 2^16 cycles, SNDR {sndr:.2f} dB",
-                   fontsize=9)
-    figure.tight_layout()
-    figure.savefig(Path(output) / "model_spectrum.png", dpi=90)
-    plt.close(figure)
-    print(f"model_spectrum: {blocks}, sndr_db = {sndr:.2f}")
-
-
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: plots.py DC_RUN_FOLDER OUTPUT_FOLDER [MODEL_LOG]")
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plots.py DC_RUN_FOLDER OUTPUT_FOLDER")
     dc_run(sys.argv[1], sys.argv[2])
     wake_up(sys.argv[1], sys.argv[2])
-    spectrum(sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else None)

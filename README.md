@@ -97,7 +97,7 @@ cores and 469 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 | `make layout` | draws the OTA with its CMFB (build/layout/ota.gds) from layout/ota.tcl and the OTA's schematic |
 | `make sweep` | SNDR against input level, the spectrum at -6 dBFS and the overload level on the full loop model at ff_hot, outside CI, written to doc/sweep.md and doc/plots/ |
 | `make crossings` | the shortest bench of each block at six crossings of the ranges and three whole-circuit cases, outside CI, written to doc/crossings.md |
-| `make plots` | redraws the datasheet's plots in doc/plots from a dc run folder (DC_RUN) and a model bench sample's log (MODEL_LOG) |
+| `make plots` | redraws the datasheet's whole-circuit, wake-up and layout plots in doc/plots from a dc run folder (DC_RUN) |
 
 ## Files
 

@@ -178,82 +178,100 @@ doc/crossings.md, which also holds the block benches at six crossings).
 
 ## Loop model rows
 
-These rows come from the loop model as it stands in this revision. The model holds the DAC1 unit
-weights and the seven thresholds that ngspice measures on each mismatch draw, kT/C as 12 kT/Cs1 at
-the corner's temperature, and ideal settling. Finite gain with OTA1's measured curve, incomplete
-settling, slewing and OTA noise are not in it yet, and model_match compares the transistors with an
-ideal loop. This table holds the model's rows, and its figures are replaced when the model holds
-the full error set.
+The sndr rows are judged on the loop model of model/loop.py (doc/model.md). Each integrator's
+charge balance runs through its OTA's swept static curve, int1's ph2 change is scaled by the
+settled fraction of a step of the same size, DAC1 and DAC2 carry their measured unit charges with
+the rotation on DAC1, the comparators their measured thresholds, ph1 kT/C comes from the measured
+Cu and the temperature, and the noise of each OTA with its ph2 switches comes from `.noise`,
+folded as the circuit samples it. Every parameter comes from block simulations that the model
+bench runs at the same corner and mismatch draw through the netlist with the extracted OTA.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise terms
+are an estimate from `.noise`, which errs high in taking the DAC units' switch noise as fully
+correlated with that of Cs1.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| sndr, -6 dBFS, worst of 10 draws | at least 78 dB | 83.99 | 84.17 | 83.88 | model, DAC units and thresholds from the schematic | CI d6097f3 |
-| sndr_stretch | at least 84 dB | 83.99 | 84.17 | 83.88 | as above | CI d6097f3 |
-| model_match, weighted mean code of the transistors against the ideal loop | at most 0.5 %FS | 0.146 | 0.097 | 0.146 | schematic, extracted OTA, against the model | CI d6097f3 |
-| sndr, -6 dBFS, the 10 draws at tt | at least 78 dB | 83.99 to 84.55 | | | model, as above | model_tt |
+| sndr, -6 dBFS, worst of 10 draws | at least 78 dB | 79.23 | 79.76 | 78.85 | model, block decks on the schematic with the extracted OTA | model_f0e1936 |
+| sndr, the 10 draws | | 79.23 to 80.05 | 79.76 to 80.55 | 78.85 to 79.97 | as above | model_f0e1936 |
+| sndr_stretch (stretch row) | at least 84 dB | missed, 79.23 | missed, 79.76 | missed, 78.85 | as above | model_f0e1936 |
+| OTA1 noise alone, in band | | -90.2 to -89.0 dBFS | -90.7 to -89.6 dBFS | -89.6 to -88.5 dBFS | as above | model_f0e1936 |
+| ph1 kT/C alone, in band | | -96.7 to -95.0 dBFS | -96.7 to -95.7 dBFS | -96.2 to -94.5 dBFS | as above | model_f0e1936 |
+| quantization alone, in band | | -96.1 dBFS | -96.1 dBFS | -96.1 dBFS | model | model_f0e1936 |
 
-The stretch row prints as met at ss_cold, but no stretch figure is claimed while the model lacks
-finite gain, settling, slewing and OTA noise.
+OTA1's noise is the largest term at every corner, and ph1 kT/C the second. Every other term (OTA
+curves, settling, DAC and threshold mismatch, OTA2 noise) adds less than the quantization floor
+alone. Without any noise term the worst draws give 89.0 to 89.5 dB. The model_match row, which
+compares the whole circuit's weighted mean code with this same model on block decks run at the
+dc run's corner, is in the table of specification rows.
+
+The stretch row is missed by 4.2 to 5.2 dB. doc/model.md tabulates the changes that would close
+it on the model. The larger input pair and output sources of this revision are the first change
+tried on the circuit (doc/failures/model-sndr-ota-noise.md). It took OTA1's in-band noise down by
+2.3 dB and restored the 78 dB row with 0.85 dB to spare at ff_hot. The rest needs twice the unit
+capacitor with twice the OTA current and a further cut of OTA1's flicker, which has not been tried.
 
 ## First integrator's OTA, schematic and extracted
 
 The OTA (blocks/ota.spice) is a fully differential folded cascode with a PMOS input pair at vcmi,
 NMOS folding sinks, a replica-biased NMOS cascode and switched-capacitor common-mode feedback on
-cap_cmim. One cell serves both integrators, int2's instance at half the bias current. Its drawing
-(layout/ota.tcl, doc/layout.md) passes DRC with zero errors and LVS with 43 devices and 13 ports,
-and carries 1253 fF of extracted wiring capacitance on 39,790 um2 (CI d6097f3, signoff/ota.toml).
+cap_cmim. One cell serves both integrators, int2's instance at half the bias current. The input
+pair (160/0.75 um) and the output sources (54/2 um) are sized for flicker, which sets the
+modulator's in-band noise. The drawing (layout/ota.tcl, doc/layout.md) passes DRC with zero errors
+and LVS, and carries 1363 fF of extracted wiring capacitance on 40,563 um2 (run ota_f0e1936,
+`signoff run signoff/ota.toml`).
 
 The table gives the same benches on the schematic OTA (run ota_schematic) and on the extracted
-OTA (run ota_extracted), at each corner. The OTA's schematic lost its wire loads when it was drawn,
-so its figures carry no wiring capacitance on the OTA's own nodes. Each gain and margin is taken in
-the integrator's own feedback networks, and the worse of the ph1 and ph2 networks is given.
+OTA (run ota_extracted), at each corner, both on f0e1936. The OTA's schematic lost its wire loads
+when it was drawn, so its figures carry no wiring capacitance on the OTA's own nodes. Each gain
+and margin is taken in the integrator's own feedback networks, and the worse of the ph1 and ph2
+networks is given.
 
 | figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| OTA1 supply current (uA) | 163.7 | 165.2 | 146.6 | 147.8 | 175.3 | 177.1 |
-| OTA1 gain in int1 (dB) | 54.75 | 54.67 | 55.49 | 55.40 | 54.51 | 54.43 |
-| int1 phase margin (deg) | 89.6 | 87.1 | 88.1 | 83.8 | 87.4 | 84.8 |
-| int1 common-mode margin (deg) | 93.8 | 95.5 | 95.9 | 97.5 | 93.0 | 94.9 |
-| int1 loop crossover (MHz) | 25.3 | 24.5 | 30.9 | 29.8 | 24.8 | 24.0 |
-| OTA2 supply current (uA) | 89.0 | 89.9 | 78.8 | 79.5 | 96.2 | 97.3 |
-| OTA2 gain in int2 (dB) | 55.88 | 55.78 | 57.00 | 56.89 | 55.47 | 55.37 |
-| int2 phase margin (deg) | 75.1 | 70.1 | 76.8 | 71.4 | 73.1 | 68.2 |
-| int2 common-mode margin (deg) | 90.6 | 92.5 | 88.2 | 90.1 | 90.3 | 92.5 |
-| int2 loop crossover (MHz) | 10.6 | 10.2 | 10.9 | 10.5 | 10.7 | 10.3 |
-| int1 settling, 8/7 FS step to 0.05 % (ns) | 71.3 | 64.7 | 79.7 | 74.7 | 68.1 | 61.6 |
-| OTA1 50 dB range (V differential) | 0.594 | 0.587 | 0.596 | 0.591 | 0.620 | 0.613 |
-| OTA2 50 dB range (V differential) | 0.671 | 0.664 | 0.659 | 0.653 | 0.706 | 0.698 |
+| OTA1 supply current (uA) | 168.2 | 168.2 | 151.6 | 151.6 | 179.2 | 179.3 |
+| OTA1 gain in int1 (dB) | 55.88 | 55.88 | 56.61 | 56.61 | 55.66 | 55.66 |
+| int1 phase margin (deg) | 87.0 | 84.2 | 87.4 | 83.4 | 84.9 | 81.9 |
+| int1 common-mode margin (deg) | 92.1 | 94.4 | 94.2 | 96.3 | 91.4 | 94.0 |
+| int1 loop crossover (MHz) | 23.8 | 23.1 | 30.7 | 29.4 | 23.0 | 22.2 |
+| OTA2 supply current (uA) | 91.9 | 92.0 | 82.1 | 82.1 | 98.9 | 98.9 |
+| OTA2 gain in int2 (dB) | 56.69 | 56.69 | 57.73 | 57.73 | 56.33 | 56.33 |
+| int2 phase margin (deg) | 74.7 | 70.3 | 77.6 | 72.8 | 73.6 | 69.1 |
+| int2 common-mode margin (deg) | 87.7 | 89.5 | 84.2 | 85.6 | 88.3 | 90.5 |
+| int2 loop crossover (MHz) | 10.7 | 10.3 | 11.2 | 10.8 | 10.7 | 10.2 |
+| int1 settling, 8/7 FS step to 0.05 % (ns) | 69.7 | 57.3 | 75.6 | 67.8 | 65.8 | 47.7 |
+| OTA1 50 dB range (V differential) | 0.607 | 0.607 | 0.600 | 0.600 | 0.642 | 0.641 |
+| OTA2 50 dB range (V differential) | 0.670 | 0.670 | 0.651 | 0.651 | 0.712 | 0.712 |
+| OTA alone, 2 pF a side: gain (dB), unity gain (MHz) | | 55.80, 45.7 | | 56.56, 53.4 | | 55.54, 43.1 |
 
 Over the three corners and the four crossings of each, the worst figures are these.
 
 | figure | schematic | extracted | where |
 |---|---|---|---|
-| OTA1 gain in int1 (dB) | 52.40 | 52.34 | ss, 85 C, 1.08 V |
-| int1 phase margin (deg) | 87.4 | 83.8 | ff_hot (schematic), ss_cold (extracted) |
-| int2 phase margin (deg) | 73.1 | 68.2 | ff_hot |
-| int1 settling (ns) | 86.4 | 82.1 | ss, 85 C, 1.32 V (schematic), ss, 85 C, 1.08 V (extracted) |
-| OTA1 50 dB range at 1.08 V (V) | 0.379 | 0.379 | ss, 85 C, 1.08 V |
-| OTA2 50 dB range at 1.08 V (V) | 0.478 | 0.472 | ss, 85 C, 1.08 V |
+| OTA1 gain in int1 (dB) | 53.50 | 53.50 | ss, 85 C, 1.08 V |
+| int1 phase margin (deg) | 84.9 | 81.9 | ff_hot |
+| int2 phase margin (deg) | 73.6 | 69.1 | ff_hot |
+| int1 settling (ns) | 83.2 | 77.7 | ss, 85 C, 1.08 V |
+| OTA1 50 dB range at 1.08 V (V) | 0.413 | 0.413 | ss, 85 C, 1.08 V |
+| OTA2 50 dB range at 1.08 V (V) | 0.488 | 0.488 | ss, 85 C, 1.08 V |
 
-The drawn wiring costs the int2 loop about 5 degrees of margin and the int1 loop 2.5 to 4.3
-degrees, and trims each OTA's range by 5 to 8 mV. The gain moves by 0.11 dB or less. The
-extracted step settles 5 to 7 ns sooner than the schematic one at every corner.
+The drawn wiring costs the int2 loop about 4.5 degrees of margin and the int1 loop 3 to 4
+degrees. The gain and the ranges move by less than 0.01 dB and 1 mV. The extracted step settles
+8 to 18 ns sooner than the schematic one.
 
 ![OTA layout](plots/ota_layout.png)
 
 ## Dynamic range
 
-![model spectrum](plots/model_spectrum.png)
+![SNDR against input level](plots/sweep_sndr.png)
 
-The spectrum is the loop model at tt, -6 dBFS and 2.62 kHz, with the DAC1 unit weights and the
-thresholds of draw 2 of run model_tt, the worst of its ten draws (83.99 dB in the bench). The
-bench's log prints those parameters rounded, and the redraw from them gives 84.24 dB. The ten
-draws of model_tt span 83.99 to 84.55 dB. The noise shaping rises at 40 dB a decade above the
-22 kHz band. In band, the kT/C estimate dominates, since the ideal loop gives 90.78 dB with
-quantization alone and 84.56 dB with kT/C (run loop_budget).
+![spectrum at -6 dBFS](plots/sweep_spectrum.png)
 
-Only the -6 dBFS level has been run on this revision. A sweep of SNDR against input level, which
-would give the dynamic range and the peak SNDR, has not been run, so neither figure is given here.
+The curve and the spectrum are the loop model with every term at ff_hot, the corner with the
+lowest worst draw, on the block decks of its nominal sample (`make sweep`, doc/sweep.md, on the
+OTA of f0e1936). The nominal sample gives 80.0 dB at -6 dBFS and a peak of 84.9 dB at -0.5 dBFS.
+SNDR falls to 63.6 dB at 0 dBFS, so the loop overloads between -0.25 and 0 dBFS, and it crosses
+0 dB at 85.2 dB below full scale, which is the dynamic range on the model. The noise shaping rises
+at 40 dB a decade above the 22 kHz band.
 
 ## Whole-circuit run
 
@@ -280,7 +298,7 @@ and its seven-unit capacitor DAC. What changed, and why, is listed here.
 | ladder | A string of 12 diffused resistors, whose reference voltages are moved inside the integrator output range (Section II, Fig. 2, and Section III.2, Fig. 11). | 28 rppd units under a PMOS header, taps at vdd/2 +- j LSB/2 with LSB = vdd/14, and vcm and vcmi from the same string. The outer thresholds sit at +-0.231 V at 1.08 V, inside OTA2's +-0.372 V window. | rppd is the kit's matched resistor. The header opens the ladder in power-down. The finest LSB of 80 to 100 mV at 1.2 V with an even divider keeps vcmi a tap. |
 | gain fit | C1 = C2 = 7 Cu and C3 = 12 Cu in the first integrator, C4 = 9 Cu, C5 = 7 Cu and C6 = 6 Cu in the second (Section II, Table 1). | Cs1 = 7 Cu, Cf1 = 36 Cu, Cs2 = 18 Cu and Cf2 = 14 Cu, with seven 1 Cu DAC units on each integrator. | With Cf1 = 12 Cu int1 leaves its range at ss_cold and the mean code settles 7 %FS low (design review R1). The fit (model/fit_gains.py, doc/loop_fit.md) keeps the (1 - z^-1)^2 noise transfer for the quantizer gain of the vdd/14 LSB and takes the smallest even Cf1 that holds y1 within OTA1's worst range less 50 mV a side. |
 | input common mode | The OTA works about a 2.5 V common mode at mid-supply (Section III.1, equation (4)), with 1.5 to 3.5 V of input range required (Table 3). | The summing nodes sit at vcmi = vdd/4 and the outputs at VCM = vdd/2. The input pair is PMOS. Reset ties the summing nodes to vcmi and the outputs to VCM. | At ss_cold an NMOS pair at vdd/2 keeps at most 0.16 V for its tail, and a 2/4 um transmission gate at mid-rail measures 47.6 kOhm (design review R3). At vdd/4 a PMOS pair keeps room for its tail, and the summing-node switches are single NMOS with full gate drive. |
-| DAC linearity | Seven 0.2 pF units driven straight from the comparators, so that only capacitor mismatch remains (Section III.3, Fig. 13), against a 0.5 LSB limit (Table 2). | DAC1 is driven through a transmission-gate barrel rotator whose pointer advances by the code modulo 7 every cycle (data-weighted averaging). DAC2 takes the plain code, since int1's gain shapes its errors. | With 0.087 % unit mismatch the loop model gives 69.77 dB at -6 dBFS in the worst of 10 draws with a plain DAC1, and 83.47 dB with rotation (run loop_budget), against the 78 dB row. |
+| DAC linearity | Seven 0.2 pF units driven straight from the comparators, so that only capacitor mismatch remains (Section III.3, Fig. 13), against a 0.5 LSB limit (Table 2). | DAC1 is driven through a transmission-gate barrel rotator whose pointer advances by the code modulo 7 every cycle (data-weighted averaging). DAC2 takes the plain code, since int1's gain shapes its errors. | With 0.087 % unit mismatch drawn on both DACs, the loop model with ph1 kT/C and no OTA terms gives 69.80 dB at -6 dBFS in the worst of 10 draws with a plain DAC1, and 86.36 dB with rotation (run loop_budget), against the 78 dB row. |
 | switches and clock | Two non-overlapping phases with delayed copies against charge injection, 17 ns of non-overlap and 5 ns of delay (Section III.4, Fig. 14 and 15). The switches are not sized there. | The same phase scheme, with 3 to 12 ns of non-overlap and 1 to 4 ns of delay. Input sampling on the bottom plates through 14/28 um transmission gates, single NMOS switches at vcmi, DAC plates switched by single devices at the rails with one transmission gate shorting each pair. Every switch settles to 14 bits within 100 ns. | At 1.08 V, slow and cold, a transmission gate at mid-rail has little gate drive (design review R4 and D7), so each group is sized by the switches bench. The slowest takes 69.95 ns at ss_cold (schematic, CI d6097f3). |
 | comparator | A comparator against a reference pair, D flip-flops after it and a thermal encoder in gates (Section III.2, Fig. 9, equation (7)). | Input capacitors subtract the tap pair in charge, the preamp stores its own offset, a dynamic latch decides and a NOR SR latch holds the decision through the DAC phase. The logic counts the ones. | A differential-difference preamp at comparators 1 and 7 runs in weak inversion at 1.08 V and its threshold follows the tail mismatch (design review R2). |
 
@@ -293,20 +311,16 @@ been measured.
 
 | item | state |
 |---|---|
-| loop model | DAC units, thresholds and kT/C only. Finite gain, incomplete settling, slewing and OTA noise from .noise are not modelled, so the sndr rows and model_match stand on that model (design review D2, signoff/pending model_error_set). |
-| dynamic range | no sweep of SNDR against input level has been run |
-| noise | ngspice has no periodic noise analysis and its devices are silent in transient. kT/C enters the model as the estimate 12 kT/Cs1, and OTA noise not at all. |
+| noise | ngspice has no periodic noise analysis and its devices are silent in transient. The OTA and ph2 switch noise in the loop model is an estimate from `.noise`, folded as sampled (doc/model.md). |
+| stretch SNDR | the 84 dB stretch row is missed at every corner on the model (78.85 dB at ff_hot in the worst draw). It needs a larger unit capacitor and less OTA1 flicker. |
 | layout | only the OTA with its CMFB is drawn and extracted. Every other block is simulated as its schematic with estimated wire loads, and the logic in the power and pd runs is the synthesised netlist without wiring. |
-| CPU time | one dc run at ss_cold takes 1627 to 1755 CPU s against its budget of 600 s, and the CI run of d6097f3 took 469 CPU minutes against 180 (doc/cpu.md, signoff/pending cpu_budget) |
-| int2 margin | 68.2 degrees at ff_hot (extracted), 8 degrees above the 60 degree row and about 5 degrees below the schematic. The dummy load on y2 in ph1 (design review R12) is not fitted. |
-| OTA slew | not measured. int1_settle includes slewing and meets its row. |
+| CPU time | one dc run at ss_cold is over its budget of 600 CPU s, and CI over 45 minutes on 8 cores (doc/cpu.md, signoff/pending cpu_budget) |
+| int2 margin | 69.1 degrees at ff_hot (extracted), 9 degrees above the 60 degree row and about 4.5 degrees below the schematic. The dummy load on y2 in ph1 (design review R12) is not fitted. |
+| OTA slew | not measured on its own. int1_settle includes slewing and meets its row, and the model's settled fraction comes from steps of -5 and +9 DAC units. |
 | power-down | run at ff_hot only, without mismatch (doc/power_down.md) |
 | incremental mode | the multiplexed incremental mode and its decimation filter are not built |
 
 ## Runs
-
-The circuits, the logic, the layout script and the model are the same at d6097f3 and at 54a01ab.
-Only the clkgen bench differs, so the runs on 54a01ab judge the same design as the CI run.
 
 | run | command | commit | source |
 |---|---|---|---|
@@ -314,13 +328,15 @@ Only the clkgen bench differs, so the runs on 54a01ab judge the same design as t
 | logic | `signoff sim signoff/spandel.toml logic` | 54a01ab | Icarus, RTL and synthesised cells |
 | flow | `signoff sim signoff/spandel.toml flow` | 54a01ab | OpenROAD, stock flow |
 | clkgen | `signoff sim signoff/spandel.toml clkgen --corner tt,ss_cold,ff_hot --samples 0` | 54a01ab | schematic |
-| ota_schematic | `signoff sim signoff/spandel.toml int1_ac int2_ac int1_step ota_swing --schematic --corner tt,ss_cold,ff_hot --samples 0` | 54a01ab | schematic OTA |
-| ota_extracted | the same without `--schematic` | 54a01ab | extracted OTA |
+| ota_f0e1936 | `signoff run signoff/ota.toml` | f0e1936 | extracted OTA alone, DRC, LVS |
+| ota_schematic | `signoff sim signoff/spandel.toml int1_ac int2_ac int1_step ota_swing --schematic --corner C --samples 0`, for each corner | f0e1936 | schematic OTA |
+| ota_extracted | `signoff sim signoff/spandel.toml B --corner C --samples 0` for each of the four benches and corners | f0e1936 | extracted OTA |
+| model_f0e1936 | `signoff sim signoff/spandel.toml model --corner C -j 2`, for each corner | f0e1936 | model on block decks with the extracted OTA |
+| sweep | `make sweep` (doc/sweep.md) | 58d4f54 | model at ff_hot, nominal sample |
 | dc_tt_0.5 | `signoff sim signoff/spandel.toml dc --corner tt --samples 0 --at dcin=0.5` | 54a01ab | schematic, extracted OTA |
-| model_tt | `signoff sim signoff/spandel.toml model --corner tt` | 54a01ab | model on the schematic's DAC units and thresholds |
-| loop_budget | `python3 benches/loop_budget.py 10` | model of 54a01ab, script of this revision | model, tt, unit mismatch drawn at 0.087 % |
+| loop_budget | `python3 benches/loop_budget.py 10` | this revision | model at tt, ph1 kT/C, unit mismatch drawn at 0.087 % |
 | crossings | `make crossings` (doc/crossings.md) | d6097f3 and later, as each case names | schematic, extracted OTA |
 
-The plots are written by `make plots DC_RUN=... MODEL_LOG=...` (benches/plots.py for the curves,
-benches/layout_plot.py through KLayout for the OTA drawing) from the dc_tt_0.5 run folder and the
-log of draw 2 of model_tt (tt_sample_2/command.log).
+The plots are written by `make plots DC_RUN=...` (benches/plots.py for the whole-circuit and
+wake-up curves, benches/layout_plot.py through KLayout for the OTA drawing) and by `make sweep`
+for the model's curves.
