@@ -149,8 +149,13 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - The sndr figures come from a model without finite gain, settling or OTA noise, and
        model_match compares against an ideal loop.
      - serious
-     - Open: the model's full error set is the next piece of work.
-     - sndr, sndr_stretch, model_match (model_error_set in signoff/pending)
+     - The loop model holds each OTA's swept static curve, int1's settled fraction by step
+       size, DAC1 and DAC2 unit charges, thresholds, ph1 kT/C and OTA noise from .noise, every
+       parameter from block decks at the same corner and draw (doc/model.md). With it the sndr
+       row missed at tt and ff_hot (77.64 dB), with OTA1 flicker the largest term; the input pair
+       and output sources were enlarged, which gives 78.85 dB at ff_hot in the worst draw
+       (doc/failures/model-sndr-ota-noise.md). model_match compares with the same model.
+     - sndr (model bench, 10 draws at each corner), model_match (dc bench, nine runs)
    * - D3
      - Power-down is 1.46 uA at ff_hot; the recorded cause (leakage whatever the length) was
        wrong.
