@@ -17,12 +17,15 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from loop import Loop, weighted_mean  # noqa: E402
 from waves import cosim_skews, crossings, read_wrdata, run_ngspice, run_statistics  # noqa: E402
+from device_count import count, read_subcircuits  # noqa: E402
+from fingers import merge  # noqa: E402
 
 PERIOD = 1 / 2.816e6
 CODES = 96
 CLOCK_START = 1e-6
 EN_CYCLES = 3
 EDGE_PIECES = 8
+CLOCK_PIECES = 2
 SUPPLY_RAMP = 1e-6
 SUPPLY_PIECES = 100
 TOP_FILES = ["spandel_core.spice", "int1.spice", "int2.spice", "quantizer.spice", "ctrl_cosim.spice"]
@@ -68,7 +71,9 @@ def local_tops(folder):
 def ramp(time, duration, low, high, pieces=EDGE_PIECES):
     """PWL points of a ramp drawn in straight pieces. Each corner is a breakpoint, which keeps the
     time step from growing across the moment the circuit switches. A clock edge drawn as one piece
-    let the step grow to 0.8 ns, Newton diverged to NaN and the run stopped."""
+    let the step grow to 0.8 ns, Newton diverged to NaN and the run stopped. Each breakpoint also
+    cuts the next step to a tenth of the piece, so the clock's edges, which come twice a cycle,
+    are drawn in CLOCK_PIECES pieces: eight cost a sixth of the run's time points."""
     return [f"{time + duration * k / pieces:.12e} {low + (high - low) * k / pieces:.6g}"
             for k in range(pieces + 1)]
 
@@ -78,7 +83,8 @@ def clock_pwl(vdd, start, stop, edge=0.5e-9, duty=0.5):
     points = ["0 0"]
     time = start
     while time < stop:
-        points += ramp(time, edge, 0, vdd) + ramp(time + duty * PERIOD, edge, vdd, 0)
+        points += (ramp(time, edge, 0, vdd, CLOCK_PIECES)
+                   + ramp(time + duty * PERIOD, edge, vdd, 0, CLOCK_PIECES))
         time += PERIOD
     return "pwl(" + " ".join(points) + ")"
 
@@ -188,6 +194,21 @@ def peaks(time, values, clk_logic, vdd, start):
     return settled, excursion
 
 
+def merged_netlist(netlist, folder):
+    """The cells with the extracted fingers merged (benches/fingers.py), written into the run
+    folder, and the transistor counts before and after."""
+    text, before, after = merge(Path(netlist).read_text())
+    path = folder / "cells_merged.spice"
+    path.write_text(text)
+    return path, before, after
+
+
+def transistors(paths):
+    """Kit transistors of the analog core and the logic's drivers in the deck."""
+    circuits = read_subcircuits(Path(p).read_text() for p in paths)
+    return count("spandel_core", circuits) + count("ctrl_cosim", circuits)
+
+
 def model_mean(vdd, dcin, codes_skipped):
     """Ideal loop at the same input, the same number of cycles after release."""
     loop = Loop(vdd=vdd)
@@ -214,8 +235,11 @@ def main():
     clock = clock_settings(os.environ)
     stop = CLOCK_START + (EN_CYCLES + 2) * PERIOD + 6e-6 + (CODES + 4) * PERIOD
 
+    netlist, extracted, merged = merged_netlist(netlist, folder)
+    tops = local_tops(folder)
+    devices = transistors([netlist] + tops)
     path = folder / "dc.sp"
-    path.write_text(deck(header, netlist, local_tops(folder), vdd, dcin, stop, clock))
+    path.write_text(deck(header, netlist, tops, vdd, dcin, stop, clock))
     cpu = run_ngspice(path, folder / "dc.log", cosim_skew=COSIM_SKEW)
     log = (folder / "dc.log").read_text()
     steps = run_statistics(log)
@@ -244,6 +268,8 @@ def main():
     print(f"y2_peak_v = {settled2:.4f}")
     print(f"y1_excursion_v = {excursion1:.4f}")
     print(f"y2_excursion_v = {excursion2:.4f}")
+    print(f"transistors = {devices}")
+    print(f"fingers_merged = {extracted - merged}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"time_points = {steps['accepted']}")
     print(f"rejected_points = {steps['rejected']}")

@@ -132,7 +132,7 @@ def pwl_points(text):
 
 @pytest.mark.parametrize("duty, edge", [(0.5, 0.5e-9), (0.45, 2e-9)])
 def test_clock_pwl_edges_and_period(duty, edge):
-    from dc import EDGE_PIECES, PERIOD, clock_pwl
+    from dc import CLOCK_PIECES, PERIOD, clock_pwl
     times, levels = pwl_points(clock_pwl(1.2, 1e-6, 1e-6 + 3 * PERIOD, edge, duty))
     rising = crossings(times, levels, 0.6, rising=True)
     falling = crossings(times, levels, 0.6, rising=False)
@@ -142,7 +142,7 @@ def test_clock_pwl_edges_and_period(duty, edge):
     assert np.all(np.diff(times) > 0)
     # the corners inside one edge
     inside = (times > 1e-6) & (times < 1e-6 + edge)
-    assert inside.sum() == EDGE_PIECES - 1
+    assert inside.sum() == CLOCK_PIECES - 1
     assert np.all(np.diff(levels[(times >= 1e-6) & (times <= 1e-6 + edge)]) > 0)
 
 
