@@ -1,74 +1,166 @@
 # Device count and CPU time
 
+The CPU time of a whole-circuit run is its number of Newton iterations times the cost of one
+iteration, and about five sixths of that cost is the evaluation of the PSP transistor models
+(ngspice's matrix load time). On this machine each transistor adds 6 to 7 us of load time to every
+iteration, while the matrix factor and solve take 11 % and 3 % of the run. The dc bench's CPU time
+therefore follows its transistor count and its iteration count, and the budget can only be met by
+cutting one of the two.
+
 ## Devices
 
 Counted by benches/device_count.py through the subcircuit hierarchy of blocks/ and top/ (kit MOS
-instances; capacitors, resistors and wire loads are not counted), on 64e7b5a; the logic with the
-kit's standard-cell netlist.
+instances; capacitors, resistors and wire loads are not counted) on dd36315. The dc bench prints its
+own count as `transistors`.
 
-| block | transistors | instances in the modulator |
-|---|---|---|
-| ota | 41 | 2 |
-| int1, int2 (each: ota, switches, dac) | 155 | 1 each |
-| dac | 98 | 2 (inside int1 and int2) |
-| comparator | 39 | 7 |
-| ladder | 3 (and 28 rppd units) | 1 |
-| quantizer (ladder and comparators) | 276 | 1 |
-| rotator | 90 | 1 |
-| clkgen | 106 | 1 |
-| bias | 13 | 1 |
-| reset drivers | 6 | 1 |
-| analog core (spandel_core) | 801 | |
-| d_cosim output drivers of the logic | 32 | |
-| whole circuit in the dc bench | 833 | against the 850 cap |
-| logic as standard cells (69 cells and the core's footer) | 687 | power and pd benches only |
+| block | schematic | instances in the modulator | in the dc bench on 54a01ab | in the dc bench on dd36315 |
+|---|---|---|---|---|
+| ota | 41 | 2 | 119 (extracted) | 42 (extracted, fingers merged) |
+| int1, int2 (each: ota, switches, dac) | 155 | 1 each | 233 | 156 |
+| dac | 98 | 2 (inside int1 and int2) | 98 | 98 |
+| comparator | 39 | 7 | 39 | 39 |
+| ladder | 3 (and 28 rppd units) | 1 | 3 | 3 |
+| quantizer (ladder and comparators) | 276 | 1 | 276 | 276 |
+| rotator | 90 | 1 | 90 | 90 |
+| clkgen | 106 | 1 | 106 | 106 |
+| bias | 13 | 1 | 13 | 13 |
+| reset drivers | 6 | 1 | 6 | 6 |
+| analog core (spandel_core) | 801 | | 957 | 803 |
+| d_cosim output drivers of the logic | 32 | | 32 | 32 |
+| whole circuit | 833 | | 989 | 835 |
+| logic as standard cells (69 cells and the core's footer) | 687 | power and pd benches only | | |
+
+Magic's LVS extraction writes every finger of a transistor as its own instance, so the extracted OTA
+has 119 transistors where its schematic has 41, and the dc bench held 989 transistors against the
+850 of the architecture's budget. The dc bench now merges parallel fingers of the extracted netlist
+into one device (benches/fingers.py). Fingers join only when their four nets, model, length and
+finger width agree, and the merged device carries the summed width and junction areas with ng set to
+the finger count, which is the form the kit's PSP wrapper takes. A merged group of four fingers gave
+the drain current of the four to 2 parts in 1e10 at ss_cold. The input pair's two dummies, whose
+terminals are all on src, become one device of two fingers, hence 42 and not 41. The power and pd
+benches are plain decks and still simulate 119 transistors in each OTA.
+
+## Where the dc run spends its time
+
+The reference run (build/ref_ss, `signoff sim signoff/spandel.toml dc --corner ss_cold --at
+dcin=0.05` on 54a01ab) took 45,413 accepted and 15,011 rejected time points and 227,040 Newton
+iterations, so 3.8 iterations for every attempted step. ngspice reports iterations only as a total,
+so they are taken to follow the attempted steps. The supply ramp took 477 points and the clock
+before en 387, and the other 98 % fall after en, at 365 to 376 a cycle. The table gives the accepted
+points of one cycle after valid by their time from the start of the rising bench clock edge, before
+and after the change to the clock's edges. The events are those of a probe run with the clock
+generator's nodes saved (build/short/probe).
+
+| ns after the rising edge | events | points a cycle, 54a01ab | points a cycle, dd36315 |
+|---|---|---|---|
+| 0 to 0.5 | rising bench clock ramp | 35 | 10 |
+| 0.5 to 1.5 | ph2 falls | 22 | 20 |
+| 1.5 to 2 | lat and clk_logic rise, comparators decide, ptr from the logic | 22 | 22 |
+| 2 to 3.5 | therm, rotator, ph2d falls | 26 | 26 |
+| 3.5 to 8.5 | | 17 | 17 |
+| 8.5 to 10.5 | ph1 rises | 20 | 20 |
+| 10.5 to 13 | ph1d rises, DAC pairs shorted | 23 | 23 |
+| 13 to 30 | int1 and int2 sample | 22 | 22 |
+| 30 to 177.6 | rest of ph1 | 11 | 11 |
+| 177.6 to 178.1 | falling bench clock ramp | 35 | 9 |
+| 178.1 to 179.5 | lat and clk_logic fall, code from the logic, ph1 falls | 37 | 36 |
+| 179.5 to 181 | ph1d falls | 15 | 15 |
+| 181 to 186 | | 16 | 16 |
+| 186 to 188 | ph2 rises | 19 | 19 |
+| 188 to 190 | ph2d rises, DAC plates to the rails | 19 | 19 |
+| 190 to 207 | integration | 24 | 24 |
+| 207 to 355.1 | rest of ph2 | 11 | 11 |
+| whole cycle | | 376 | 322 |
+
+Each PWL corner of the bench clock is a breakpoint, and ngspice cuts the first step after a
+breakpoint to a tenth of the time to the next one. An edge in eight pieces of 62.5 ps thus cost
+about 35 points, and in two pieces it costs about 10. What remains is spread over a dozen groups of
+circuit events of 15 to 37 points each, and none holds more than an eighth of the cycle.
+
+## Changes tried
+
+Each change was first run on a 7 us copy of the reference deck (ss_cold, dcin 0.05, stopped about
+eight cycles after valid), which is for measuring only. Accuracy is taken against the same copy at
+reltol 1e-4: the largest difference of y1 and y2 sampled 2 ns before each rising clk_logic edge, 11
+edges after release. CPU is user plus system time while other simulations shared the machine, so it
+scatters by about 10 %. Counts of points and iterations are exact.
+
+| run | change | accepted points | rejected | Newton iterations | CPU (s) | y1, y2 against reltol 1e-4 (mV) | kept |
+|---|---|---|---|---|---|---|---|
+| base | none (54a01ab) | 5941 | 1701 | 28,075 | 226.9 | 0.015, 0.149 | |
+| tight | reltol 1e-4 | 11,319 | 4119 | 54,100 | 522.2 | | reference only |
+| p2 | clock edges in 2 pieces | 5003 | 1687 | 25,543 | 202.7 | 0.010, 0.072 | yes |
+| merge | extracted fingers merged | 5950 | 1689 | 28,067 | 197.8 | 0.004, 0.054 | yes |
+| p2m | both | 5014 | 1683 | 25,581 | 176.3 | 0.005, 0.055 | yes |
+| p2mx4 | both, set xtrtol=4 | 4573 | 1381 | 23,341 | 142.3 | 0.007, 0.057 | no, see below |
+| p2trap | clock edges in 2 pieces, method trap | 3718 | 1023 | 19,824 | 162.5 | 0.040, 0.644 | no |
+| p2mb | p2m with the logic's output bridges at 1 ns edges | 5025 | 1714 | 25,827 | 178.0 | 0.048, 0.161 | no |
+| p2mnc | p2m with the code outputs of the logic left unbridged | 4991 | 1743 | 25,661 | 177.4 | not read | no |
+| tanh | clock as a smooth B source with no breakpoints | stopped at 2.239 us | | | | | no |
+
+The trapezoidal rule saved a fifth of the iterations, but moved y1 by 40 uV and y2 by 0.64 mV
+against reltol 1e-4, four times the error of the reference. Slower bridges at the logic's outputs
+saved nothing, since the transistor drivers behind them make their own edges, and leaving the code
+outputs unbridged saved nothing either. A clock with no breakpoints stopped with "timestep too
+small" at the first falling edge after en, the failure of doc/failures/dc-clock-breakpoint.md. The
+two cases of that note ran to the end on dd36315 with two pieces an edge.
+
+Whole runs at ss_cold, dcin 0.05, were compared with the reference run code by code and at the same
+116 sampling instants. build/short/full_x3 is the deck of build/r2_ss_005 run again alone, with the
+same counts.
+
+| run | settings | transistors | accepted points | rejected | Newton iterations | CPU (s) | codes | largest y1, y2 difference (mV) |
+|---|---|---|---|---|---|---|---|---|
+| build/ref_ss | 54a01ab | 989 | 45,413 | 15,011 | 227,040 | 1882 | reference | |
+| build/r2_ss_005 | dd36315 (2-piece clock edges, merged fingers, xtrtol 3) | 835 | 38,785 | 14,947 | 209,470 | 1370 | all 96 equal | 0.059, 0.632 |
+| build/short/full_x3 | the same deck | 835 | 38,785 | 14,947 | 209,468 | 1296 | all 96 equal | 0.059, 0.632 |
+| build/new_ss_005 | as dd36315 with xtrtol 4 | 835 | 34,697 | 12,073 | 188,440 | 1210 | all 96 equal | 0.203, 4.10 |
+
+All of them give a codes error of 0.0194 %FS, a model error of 0.0121 %FS, valid at 1.686 us and no
+DWA error. The machine's load average rose to 20 during build/r2_ss_005, which took 6 % more CPU
+time than the same deck in build/short/full_x3. The y2 differences grow slowly over the run because int2
+integrates y1's difference every cycle while the codes stay equal, and the merge alone, which leaves
+the circuit as it was, already moved y2 by 0.15 mV against the base copy within 11 cycles. The y1
+difference is therefore the one that is held to 0.1 mV. With xtrtol 4 it reached 0.2 mV after the
+75th cycle, so xtrtol stays at 3. The xtrtol 4 run at dcin -0.5 (build/new_ss_m05) met every row in
+1215 CPU s.
+
+No circuit change was made. The event groups above each cost 15 to 37 points, so a change to one
+block (comparator preamps and resets, DAC drivers, the clock generator's edges) saves a few percent
+at most, and each would have to be checked on its block benches at three corners.
 
 ## CPU time
 
 One core each, `set num_threads=1`, from the process times of the runs named (user plus system,
-taken while other simulations shared the machine, so a run alone is somewhat faster).
+taken while other simulations shared the machine, so a run alone is somewhat faster). Benches other
+than dc were not run again.
 
 | bench | corner | runs in CI | CPU each | source |
 |---|---|---|---|---|
-| int1_ac | tt | 3 | 3 s | signoff sim, schematic |
-| int2_ac | tt | 3 | 4 s | signoff sim, schematic |
-| int1_step | tt | 3 | 18 s | signoff sim, schematic |
-| clkgen | tt | 3 | 2 s | signoff sim, schematic |
-| quantizer | ss_cold | 90 | about 41 s (reltol 1e-4, 30 samples on 8 cores) | signoff sim, schematic |
-| model | all three | 30 | 41 s on average | signoff run (DAC and quantizer decks, then the loop model) |
-| dc | tt | 3 | 1674 to 1682 s | signoff run, schematic |
-| dc | ss_cold | 3 | 1978 to 2077 s | signoff run, schematic |
-| dc | ff_hot | 3 | 1569 to 1617 s (two runs) | signoff run, schematic |
+| int1_ac | tt | 15, and 3 for a fault | 3 s | signoff sim, schematic |
+| int2_ac | tt | 15 | 4 s | signoff sim, schematic |
+| int1_step | tt | 15 | 18 s | signoff sim, schematic |
+| clkgen | tt | 15 | 2 s | signoff sim, schematic |
+| switches | tt, ss_cold | 15 | 120 s, 153 s | signoff sim, schematic |
+| quantizer | ss_cold | 90, and 3 at prior 2 | about 41 s (reltol 1e-4, 30 samples on 8 cores) | signoff sim, schematic |
+| model | all three | 30, and 30 for a fault | 41 s on average | signoff run (DAC and quantizer decks, then the loop model) |
+| dc on 54a01ab | ss_cold | 3 | 1882 s (dcin 0.05) | build/ref_ss, extracted OTA |
+| dc on dd36315 | ss_cold | 3 | 1296 to 1370 s (dcin 0.05), 1215 s (dcin -0.5 with xtrtol 4) | build/r2_ss_005, build/short/full_x3, build/new_ss_m05, extracted OTA with merged fingers |
+| dc on dd36315 | ff_hot at -40 C, dcin -0.3; tt with the slow clock | not in CI | 1243 s, 1296 s | build/r2_ff_cold_high, build/r2_tt_slow |
 | power | tt | 1 | 529 s | signoff sim, schematic |
 | pd | ff_hot | 1 | 255 s | signoff sim, schematic |
 | logic | none | 1 | 2 s | benches/logic.py |
 | flow | none | 1 | 139 s | benches/flow.py |
 
-The dc run is over its budget of 10 CPU minutes (at ss_cold, with its block simulations and
-model) by a factor of about 3.5 at ss_cold, and the whole of CI comes to about 380 CPU minutes against
-180. A run spends about 30 ms on each of some 54,000 accepted time points, most of them at the
-phase edges, and neither the KLU solver nor a looser truncation tolerance reduced either. The
-mend must come from fewer devices switching at each edge or fewer time points, never from fewer
-cycles or rows; it is listed in signoff/pending. The long runs integrate at reltol 1e-3, which
-moved y1 and y2 by less than 0.1 mV against reltol 1e-4 over the first cycles.
+## CI
 
-## This revision
-
-The OTA is now simulated as its extracted netlist (1209 fF of wiring capacitance on its nodes),
-and CI holds int1_ac, int2_ac, int1_step, clkgen and the switch bench at the twelve crossings of
-supply and temperature. The switch bench takes 120 s at tt and 153 s at ss_cold (signoff sim,
-schematic, one core). The CI run of commit d8f0231 began at 18:22 on a machine shared with other
-simulations; its dc runs had not finished at 19:30, so its wall time and CPU minutes are not
-recorded here. The dc run now sets `set xtrtol=3` and draws its ramps in pieces; two such runs on the
-schematic OTA took 1215 and 1241 CPU s (42,074 and 43,071 time points).
-
-## CI run of d6097f3
-
-`.ci/run` in a clean clone with an empty HOME, timed by /usr/bin/time: 76 min 47 s of wall time and
-469 CPU minutes (28,024 s user, 97 s system), ending in SIGNOFF PASS for both configurations. The
-machine's eight cores were shared with the block runs of `make crossings` at nice 15 for the whole
-run, so the wall time is somewhat longer than on an idle machine; their CPU time is not in the
-figure. The nine dc runs of the extracted-OTA circuit took these CPU times:
+`.ci/run` installs the packages, runs `make test` and then `signoff run` on both configurations. The
+last timed run was on d6097f3: `.ci/run` in a clean clone with an empty HOME, timed by
+/usr/bin/time: 76 min 47 s of wall time and 469 CPU minutes (28,024 s user, 97 s system), ending in
+SIGNOFF PASS for both configurations. The machine's eight cores were shared with the block runs of
+`make crossings` at nice 15 for the whole run, so the wall time is somewhat longer than on an idle
+machine; their CPU time is not in the figure. The nine dc runs of the extracted-OTA circuit took
+these CPU times:
 
 | corner | dcin -0.5 | dcin 0.05 | dcin 0.5 | time points |
 |---|---|---|---|---|
@@ -76,5 +168,40 @@ figure. The nine dc runs of the extracted-OTA circuit took these CPU times:
 | ss_cold | 1627 s | 1755 s | 1645 s | 44,916 to 45,413 |
 | ff_hot | 1429 s | 1427 s | 1283 s | 41,502 to 42,259 |
 
-None of them reported a d_cosim time reversal. One dc run at ss_cold is still 2.7 to 2.9 times its
-budget of 600 CPU s, and CI 2.6 times its 180 CPU minutes, which signoff/pending records.
+None of them reported a d_cosim time reversal. The benches' shares of that run, from the CPU times
+above:
+
+| bench | runs | CPU minutes | share |
+|---|---|---|---|
+| dc | 9 | 228 | 49 % |
+| quantizer | 90 samples, and 3 at prior 2 for threshold_memory (about 280 s each, build/q_ss) | 62 and 14 | 16 % |
+| model | 30 for the sndr row, 30 for the dac_bit_swap fault | 41 | 9 % |
+| switches | 15 | about 34 | 7 % |
+| power, pd | 2 | 13 | 3 % |
+| int1_ac, int2_ac, int1_step, clkgen | 63 | about 7 | 1 % |
+| ota.toml, flow, logic, pd_blocks, ota_swing, make test | | about 70, not timed one by one | 15 % |
+
+The dc runs also set the wall time, since each takes 20 to 30 minutes on one core and nine of them
+share eight cores with the rest. Only the dc bench was changed here.
+
+## Budget
+
+One dc run at ss_cold must take at most 10 CPU minutes with its block simulations and model, of
+which the model's block simulations take about one. On dd36315 the run at ss_cold, dcin 0.05, took
+1370 CPU s through `signoff sim` (build/r2_ss_005) and 1296 CPU s when its deck was run again
+(build/short/full_x3), 2.4 times the 540 s left for it. That is the best figure with every accuracy
+check met. Against 54a01ab it takes 8 % fewer Newton iterations on 16 % fewer transistors, 22 %
+fewer model evaluations in all. Its CPU time fell by 31 %, partly because the machine was less
+loaded than in the reference run. CI was not run again. Scaled from the d6097f3 run by the 22 %, its
+nine dc runs would come to about 180 CPU minutes and CI to about 420, still above 45 minutes of wall
+time on eight cores. The budget row stays in signoff/pending.
+
+Reaching the budget needs close to three fifths fewer model evaluations than dd36315. The measured
+breakdown leaves these routes, none of which was taken:
+
+| route | effect | cost |
+|---|---|---|
+| fewer transistors in the comparators (273 in the dc bench) and DAC units (196) | load time in proportion | a redesign of both blocks, with their benches at three corners and the crossings |
+| the logic's code and valid outputs read as digital values, not through eight transistor inverters | 2 % of the transistors, no time points (p2mnc) | a change to top/ctrl_cosim.spice and dc.py |
+| the power and pd benches as command benches that merge the fingers too | 9 % of their transistors, about 1 CPU minute of CI | two decks rewritten as scripts |
+| the 18 cycles that the dc run simulates after the 96th code, which only the dwa row reads | 14 % of a run | a shorter run, which the project's rules do not allow without a decision |

@@ -1,7 +1,7 @@
 # CPU time of the whole-circuit run
 
-The dc bench integrates about 44 us of the whole circuit (808 transistors, the logic in Icarus
-through d_cosim) at reltol 1e-3. Most of its time points fall on the clock edges, and about a
+The dc bench integrates about 44 us of the whole circuit (835 transistors with the extracted
+OTA's fingers merged, the logic in Icarus through d_cosim) at reltol 1e-3. Most of its time points fall on the clock edges, and about a
 quarter of the attempted steps are rejected.
 
 ## Truncation tolerance
@@ -17,7 +17,9 @@ with the xtrtol line removed and run by hand.
 
 Both runs give a codes error of 0.0073 %FS and a model error of 0.0243 %FS. The settled y2 peak
 is 0.1307 V with the default and 0.1292 V with xtrtol 3. xtrtol 5 stopped at ss_cold and 7 gave
-wrong codes in earlier runs, so 3 is kept.
+wrong codes in earlier runs. xtrtol 4 on dd36315 kept all 96 codes at ss_cold with 10 % fewer
+iterations, but moved the settled y1 by up to 0.2 mV against xtrtol 3's 0.06 mV (doc/cpu.md), so
+3 is kept.
 
 The iterations are ngspice's "Total iterations", which include the operating point. The CPU times
 are user plus system time of ngspice, taken while other simulations loaded all eight cores.

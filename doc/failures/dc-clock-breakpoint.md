@@ -55,7 +55,7 @@ breakpoint and the step stays below one piece while the input crosses a threshol
 
 | source | ramp | pieces |
 |---|---|---|
-| clock, both edges | edge_ns (0.5 ns by default) | 8 |
+| clock, both edges | edge_ns (0.5 ns by default) | 2 (8 until dd36315) |
 | en | 0.5 ns | 8 |
 | supply | 1 us | 100 |
 
@@ -90,3 +90,18 @@ power-down rework and the switch sizes of doc/failures/switch-settle.md:
 | tt, dcin 0.05, 45/55 clock, 2 ns, 1 kOhm | 0.0073 | 1.7026 | 0.0243 | 0 | 41,705 | 1488 |
 
 Both ran to the end. The CPU times were taken with eleven simulations sharing eight cores.
+
+## Clock edges in two pieces
+Each breakpoint cuts the next step to a tenth of the time to the following one, so eight pieces
+cost about 35 time points an edge, a sixth of the run (doc/cpu.md). From dd36315 the clock's edges
+are drawn in two pieces and en and the supply keep theirs. Both recorded cases were run again on
+dd36315 with `signoff sim benches/crossings.toml dc`, the extracted OTA's fingers merged:
+
+| case | codes error (%FS) | valid (us) | model error (%FS) | DWA errors | time points | CPU (s) |
+|---|---|---|---|---|---|---|
+| ff_hot, -40 C, 1.32 V, dcin -0.3 | 0.068 | 1.7535 | 0.1215 | 0 | 37,110 | 1243 |
+| tt, dcin 0.05, 45/55 clock, 2 ns, 1 kOhm | 0.0049 | 1.7026 | 0.0364 | 0 | 36,463 | 1296 |
+
+Both ran to the end. A clock drawn with no breakpoints at all (a B source with tanh edges) stopped
+at the first falling edge after en on a short copy of the ss_cold deck, so the pieces stay.
+
