@@ -96,6 +96,7 @@ scatters by about 10 %. Counts of points and iterations are exact.
 | p2trap | clock edges in 2 pieces, method trap | 3718 | 1023 | 19,824 | 162.5 | 0.040, 0.644 | no |
 | p2mb | p2m with the logic's output bridges at 1 ns edges | 5025 | 1714 | 25,827 | 178.0 | 0.048, 0.161 | no |
 | p2mnc | p2m with the code outputs of the logic left unbridged | 4991 | 1743 | 25,661 | 177.4 | not read | no |
+| p2mt50 | p2m with a 50 ns maximum step | 4916 | 1686 | 25,308 | 184.9 | 63, 135 | no |
 | tanh | clock as a smooth B source with no breakpoints | stopped at 2.239 us | | | | | no |
 
 The trapezoidal rule saved a fifth of the iterations, but moved y1 by 40 uV and y2 by 0.64 mV
@@ -118,12 +119,28 @@ same counts.
 
 All of them give a codes error of 0.0194 %FS, a model error of 0.0121 %FS, valid at 1.686 us and no
 DWA error. The machine's load average rose to 20 during build/r2_ss_005, which took 6 % more CPU
-time than the same deck in build/short/full_x3. The y2 differences grow slowly over the run because int2
-integrates y1's difference every cycle while the codes stay equal, and the merge alone, which leaves
-the circuit as it was, already moved y2 by 0.15 mV against the base copy within 11 cycles. The y1
-difference is therefore the one that is held to 0.1 mV. With xtrtol 4 it reached 0.2 mV after the
-75th cycle, so xtrtol stays at 3. The xtrtol 4 run at dcin -0.5 (build/new_ss_m05) met every row in
-1215 CPU s.
+time than the same deck in build/short/full_x3. The y2 differences grow slowly over the run because
+int2 integrates y1's difference every cycle while the codes stay equal, and the merge alone, which
+leaves the circuit as it was, already moved y2 by 0.15 mV against the base copy within 11 cycles.
+The y1 difference is therefore the one that is held to 0.1 mV. With xtrtol 4 it reached 0.2 mV after
+the 75th cycle, so xtrtol stays at 3. The xtrtol 4 run at dcin -0.5 (build/new_ss_m05) met every row
+in 1215 CPU s. A larger maximum step (50 ns against the 20 ns that the tran step sets) saved 2 % of
+the points on the short copy (p2mt50) but moved y1 by 63 mV and changed codes, so it was dropped.
+
+The committed settings were also run through `signoff sim` at other corners on dd36315, and every
+row of the dc bench was met in each:
+
+| run | corner, dcin | accepted points | rejected | Newton iterations | CPU (s) | codes error (%FS) | model error (%FS) | valid (us) |
+|---|---|---|---|---|---|---|---|---|
+| build/r3_tt_005 | tt, 0.05 | 37,278 | 14,372 | 201,700 | 1456 | 0.0049 | 0.0364 | 1.6855 |
+| build/r3_ss_05 | ss_cold, 0.5 | 38,548 | 14,485 | 206,330 | 1531 | 0.0607 | 0.0121 | 1.9532 |
+| build/r3_ff_05 | ff_hot, 0.5 | 36,530 | 11,792 | 188,620 | 1372 | 0.1093 | 0.0607 | 1.9525 |
+| build/r2_ff_cold_high | ff_hot at -40 C, -0.3 | 37,110 | 13,076 | 194,750 | 1243 | 0.068 | 0.1215 | 1.7535 |
+| build/r2_tt_slow | tt, 0.05, 45/55 clock, 2 ns, 1 kOhm | 36,463 | 14,491 | 201,270 | 1296 | 0.0049 | 0.0364 | 1.7026 |
+
+The CPU times of these runs were taken with a load average of 8 to 20 on eight cores, so they are
+less exact than the counts (the same deck took 1296 and 1370 s at ss_cold). Against the d6097f3 CI
+runs at the same corners the time points fell by 12 to 15 %.
 
 No circuit change was made. The event groups above each cost 15 to 37 points, so a change to one
 block (comparator preamps and resets, DAC drivers, the clock generator's edges) saves a few percent
@@ -145,8 +162,9 @@ than dc were not run again.
 | quantizer | ss_cold | 90, and 3 at prior 2 | about 41 s (reltol 1e-4, 30 samples on 8 cores) | signoff sim, schematic |
 | model | all three | 30, and 30 for a fault | 41 s on average | signoff run (DAC and quantizer decks, then the loop model) |
 | dc on 54a01ab | ss_cold | 3 | 1882 s (dcin 0.05) | build/ref_ss, extracted OTA |
-| dc on dd36315 | ss_cold | 3 | 1296 to 1370 s (dcin 0.05), 1215 s (dcin -0.5 with xtrtol 4) | build/r2_ss_005, build/short/full_x3, build/new_ss_m05, extracted OTA with merged fingers |
-| dc on dd36315 | ff_hot at -40 C, dcin -0.3; tt with the slow clock | not in CI | 1243 s, 1296 s | build/r2_ff_cold_high, build/r2_tt_slow |
+| dc on dd36315 | tt | 3 | 1456 s (dcin 0.05) | build/r3_tt_005, extracted OTA with merged fingers |
+| dc on dd36315 | ss_cold | 3 | 1296 to 1370 s (dcin 0.05), 1531 s (dcin 0.5) | build/r2_ss_005, build/short/full_x3, build/r3_ss_05 |
+| dc on dd36315 | ff_hot | 3 | 1372 s (dcin 0.5) | build/r3_ff_05 |
 | power | tt | 1 | 529 s | signoff sim, schematic |
 | pd | ff_hot | 1 | 255 s | signoff sim, schematic |
 | logic | none | 1 | 2 s | benches/logic.py |
