@@ -23,7 +23,7 @@ temperature and supply, less 50 mV on each output.
 | Cs1, Cf1 | 7 Cu, 36 Cu |
 | Cs2, Cf2 | 18 Cu, 14 Cu |
 | DAC units | 7 x Cu on each integrator |
-| y1 peak (ideal loop, 1.08 V) | 0.270 V of +-0.279 V |
+| y1 peak (ideal loop, 1.08 V) | 0.269 V of +-0.279 V |
 | y2 peak (ideal loop, 1.08 V) | 0.250 V of +-0.372 V |
 | thresholds | +-0.231 V at 1.08 V |
 
