@@ -50,8 +50,14 @@ def merge(text):
     lines = re.sub(r"\n\+", " ", text).splitlines()
     output, groups = [], {}
     before = after = 0
+    circuit = None
     for line in lines:
-        device = parse(line.split())
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            circuit = words[1] if len(words) > 1 else None
+        elif words and words[0].lower() == ".ends":
+            circuit = None
+        device = parse(words)
         if device is None:
             output.append(line)
             continue
@@ -63,7 +69,8 @@ def merge(text):
             params["ad"], params["as"] = params["as"], params["ad"]
             params["pd"], params["ps"] = params["ps"], params["pd"]
         rest = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTIONS + ("w",)))
-        key = (drain, gate, source, bulk, model, number(params["w"]), rest)
+        # nets are local to their subcircuit, so fingers only join within one
+        key = (circuit, drain, gate, source, bulk, model, number(params["w"]), rest)
         if key not in groups:
             groups[key] = (name, [])
             output.append(key)
@@ -74,7 +81,7 @@ def merge(text):
         if isinstance(item, str):
             merged.append(item)
             continue
-        drain, gate, source, bulk, model, width, rest = item
+        _, drain, gate, source, bulk, model, width, rest = item
         name, fingers = groups[item]
         sums = {k: sum(number(p[k]) for p in fingers) for k in JUNCTIONS}
         fixed = " ".join(f"{k}={v}" for k, v in rest if k != "ng")

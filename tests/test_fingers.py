@@ -59,6 +59,13 @@ def test_continued_lines_are_read():
     assert float(device(text, "X0")[1]["w"]) == pytest.approx(2e-6)
 
 
+def test_fingers_of_two_subcircuits_stay_apart():
+    cell = "X0 d g 0 0 sg13_lv_nmos w=1u l=1u ad=1p pd=4u as=1p ps=4u\n"
+    text, before, after = merge(f".subckt one d g\n{cell}.ends one\n.subckt two d g\n{cell}.ends two\n")
+    assert (before, after) == (2, 2)
+    assert text.count("X0 ") == 2
+
+
 @pytest.mark.parametrize("line", [
     "X0 d g s b sg13_lv_nmos as=1p ad=1p ps=4u w=1u l=1u",
     "X0 d g s b sg13_lv_nmos as=1p ad=1p pd=4u ps=4u w=wide l=1u",
