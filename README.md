@@ -26,51 +26,54 @@ through data-weighted averaging. The first integrator's OTA with its CMFB is dra
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/spandel.toml` and
-`signoff run signoff/ota.toml` on commit d6097f3 in a clean clone, which ended in SIGNOFF PASS for
+`signoff run signoff/ota.toml` on commit 5fbe461 in a clean clone, which ended in SIGNOFF PASS for
 both. Each is the worst value at its corner, over the mismatch draws, DC inputs or crossings that
 the row names. "Extracted" is the OTA's extracted netlist (capacitance only) inside the schematic
 of the rest, "schematic" is the transistor netlist with estimated wire loads, and "model" is the
-loop model of model/loop.py fed by block simulations at the same corner and draw. The model does
-not yet hold finite gain, settling, slewing or OTA noise, so no stretch figure is claimed.
-doc/datasheet.md gives every row with the run that made it, the OTA's schematic and extracted
-figures side by side, and the main curves.
+loop model of model/loop.py (doc/model.md), with the OTA curves, settling, DAC and threshold
+mismatch, kT/C and OTA noise estimated from .noise, fed by block simulations at the same corner
+and draw. doc/datasheet.md gives every row with the run that made it, the OTA's schematic and
+extracted figures side by side, and the main curves.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| sndr (10 draws, -6 dBFS) | >= 78 dB | 83.99 | 84.17 | 83.88 | model |
-| sndr_stretch | >= 84 dB | 83.99, missed | 84.17, printed as met, not claimed | 83.88, missed | model, stretch row |
-| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.099 | 0.081 | 0.124 | schematic |
+| sndr (10 draws, -6 dBFS) | >= 78 dB | 79.23 | 79.76 | 78.85 | model |
+| sndr_stretch | >= 84 dB | 79.23, missed | 79.76, missed | 78.85, missed | model, stretch row |
+| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.099 | 0.081 | 0.123 | schematic |
 | quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic |
 | threshold_memory (project row) | <= 0.05 LSB | 0.002 | 0.033 | 0 | schematic |
-| ota1_gain | >= 50 dB | 54.67 | 55.40 | 54.43 | extracted |
-| ota1_pm (worse of the ph1 and ph2 networks) | >= 60 deg | 87.1 | 83.8 | 84.8 | extracted |
-| ota1_cm_pm | >= 45 deg | 95.5 | 97.5 | 94.9 | extracted |
-| ota2_pm | >= 60 deg | 70.1 | 71.4 | 68.2 | extracted |
-| ota2_cm_pm | >= 45 deg | 92.5 | 90.1 | 92.5 | extracted |
-| int1_settle (8/7 FS step) | <= 150 ns | 64.7 | 74.8 | 61.6 | extracted |
-| OTA rows at the four supply and temperature crossings (project rows) | as above | gain 52.53, pm 86.1, ota2 pm 69.2, settle 71.9 ns | gain 52.34, pm 83.8, ota2 pm 70.4, settle 82.1 ns | gain 52.72, pm 84.8, ota2 pm 68.2, settle 62.5 ns | extracted |
-| ota1_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.400, 0.370 and 0.430 V | 0.587, 0.381, 0.606 | 0.591, 0.379, 0.604 | 0.613, 0.385, 0.613 | extracted |
-| ota2_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.378, 0.350 and 0.406 V | 0.664, 0.473, 0.691 | 0.653, 0.472, 0.687 | 0.698, 0.476, 0.698 | extracted |
-| ota_alone_gain (signoff/ota.toml) | >= 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone |
-| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.41 to 9.35 | 6.51 to 11.98 | 4.51 to 7.42 | schematic, clkgen with the phase gate loads, `signoff sim` on 54a01ab (run clkgen in doc/datasheet.md) |
-| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.95 to 3.22 | 2.24 to 3.91 | 1.68 to 2.67 | schematic, as above |
-| switch_settle, with crossings (project rows) | <= 100 ns | 53.0 | 69.95 | 57.85 | schematic |
-| function_tt (dcin -0.5, 0.05, 0.5) | <= 1 %FS | 0.097 | | | schematic |
-| dc_error | <= 1 %FS | 0.097 | 0.073 | 0.122 | schematic |
-| model_match | <= 0.5 %FS | 0.146 | 0.097 | 0.146 | schematic against the model |
+| ota1_gain | >= 50 dB | 55.88 | 56.61 | 55.66 | extracted |
+| ota1_pm (worse of the ph1 and ph2 networks) | >= 60 deg | 84.2 | 83.4 | 81.9 | extracted |
+| ota1_cm_pm | >= 45 deg | 94.4 | 96.3 | 94.0 | extracted |
+| ota2_pm | >= 60 deg | 70.3 | 72.8 | 69.1 | extracted |
+| ota2_cm_pm | >= 45 deg | 89.5 | 85.6 | 90.5 | extracted |
+| int1_settle (8/7 FS step) | <= 150 ns | 57.3 | 67.8 | 47.7 | extracted |
+| OTA rows at the four supply and temperature crossings (project rows) | as above | gain 53.71, pm 83.3, ota2 pm 69.7, settle 69.6 ns | gain 53.50, pm 83.4, ota2 pm 70.4, settle 77.7 ns | gain 53.94, pm 81.9, ota2 pm 69.1, settle 60.7 ns | extracted |
+| ota1_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.400, 0.370 and 0.430 V | 0.607, 0.414, 0.635 | 0.600, 0.413, 0.633 | 0.641, 0.417, 0.641 | extracted |
+| ota2_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.378, 0.350 and 0.406 V | 0.670, 0.489, 0.705 | 0.651, 0.488, 0.700 | 0.712, 0.493, 0.712 | extracted |
+| ota_alone_gain (signoff/ota.toml) | >= 50 dB | 55.80 | 56.56 | 55.54 | extracted OTA alone |
+| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.41 to 9.35 | 6.51 to 11.98 | 4.51 to 7.42 | schematic, clkgen with the phase gate loads |
+| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.95 to 3.22 | 2.24 to 3.91 | 1.68 to 2.67 | schematic |
+| switch_settle, with crossings (project rows) | <= 100 ns | 53.1 | 78.86 | 61.6 | schematic |
+| function_tt (dcin -0.5, 0.05, 0.5) | <= 1 %FS | 0.085 | | | schematic |
+| dc_error | <= 1 %FS | 0.085 | 0.049 | 0.122 | schematic |
+| model_match | <= 0.5 %FS | 0.073 | 0.061 | 0.085 | schematic against the model |
 | wake | <= 5 us | 1.953 | 1.953 | 1.952 | schematic |
 | wake_stretch | <= 2 us | 1.953 | 1.953 | 1.952 | schematic, stretch row |
 | dwa (project row) | 0 cycles | 0 | 0 | 0 | schematic |
-| power | <= 0.9 mW | 0.541 | | | schematic, logic as standard cells |
-| pd_current | <= 1 uA | | | 0.520 (logic 0.083) | schematic, logic as standard cells |
-| logic_bench, logic_reset | 0 failures | 0 | | | Icarus, also rerun on 54a01ab |
-| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, its own Liberty corners, also rerun on 54a01ab |
+| power | <= 0.9 mW | 0.548 | | | schematic, logic as standard cells |
+| pd_current | <= 1 uA | | | 0.523 (logic 0.083) | schematic, logic as standard cells |
+| logic_bench, logic_reset | 0 failures | 0 | | | Icarus |
+| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, its own Liberty corners |
 
-The OTA's drawing passes DRC (kit deck, zero errors) and LVS (43 devices, 13 ports), with
-1253 fF of extracted wiring capacitance on 39,790 um2. The shortest bench of every block was also
-run at the crossings of the supply, temperature and passive corners, and the whole circuit at
-ss, 85 C, 1.08 V and in two clock cases (doc/crossings.md). Rows that are not met, and every part
-of the specification that is not built yet, are listed in signoff/pending, which CI prints.
+The OTA's drawing passes DRC (kit deck, zero errors) and LVS, with 1363 fF of extracted wiring
+capacitance on 40,563 um2. The sndr row holds with 0.85 dB to spare at ff_hot after the OTA's input
+pair and output sources were enlarged against flicker, OTA1's noise being the largest term of the
+model (doc/failures/model-sndr-ota-noise.md). The shortest bench of every block was also run at
+the crossings of the supply, temperature and passive corners, and the whole circuit at ss, 85 C,
+1.08 V and in two clock cases (doc/crossings.md, on earlier commits that each case names). Rows
+that are not met, and every part of the specification that is not built yet, are listed in
+signoff/pending, which CI prints.
 
 ## Using it
 
@@ -83,8 +86,8 @@ fresh machine:
     make test     # what CI runs: Python packages, logic, layout, then the pytest suite
 
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. The run of d6097f3 took 77 minutes on 8
-cores and 469 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
+configuration in signoff/ and prints signoff/pending. The run of 5fbe461 took 77 minutes on 8
+cores and 491 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | target | what it does |

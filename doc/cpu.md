@@ -202,17 +202,39 @@ above:
 The dc runs also set the wall time, since each takes 20 to 30 minutes on one core and nine of them
 share eight cores with the rest. Only the dc bench was changed here.
 
+## CI run of 5fbe461
+
+`.ci/run` in a clean clone beside the shared lock, with an empty HOME, timed by /usr/bin/time, on
+5fbe461 (the full loop model, the OTA with the larger input pair, and the dc bench of dd36315):
+77 min 7 s of wall time and 491 CPU minutes (29,302 s user, 130 s system), ending in SIGNOFF PASS
+for both configurations (48 of 48 spec items and 3 of 3 faults in spandel.toml, the lock compared).
+The machine ran nothing else of note. signoff timed the spec group at 3616 s and the faults at
+934 s, most of that the dac_bit_swap fault, whose sndr row runs the model bench's 30 draws again.
+The nine dc runs, each with the model's block decks at its corner (about 60 CPU s of the figure):
+
+| corner | dcin -0.5 | dcin 0.05 | dcin 0.5 | time points | Newton iterations | transistors |
+|---|---|---|---|---|---|---|
+| tt | 1299 s | 1341 s | 1318 s | 37,379 to 38,058 | 202,478 to 204,105 | 835 |
+| ss_cold | 1420 s | 1385 s | 1385 s | 38,480 to 38,729 | 206,074 to 208,908 | 835 |
+| ff_hot | 1266 s | 1218 s | 1137 s | 35,670 to 36,693 | 186,864 to 190,494 | 835 |
+
+None reported a d_cosim time reversal. The 30 draws of the model bench took 63 CPU s on average,
+against 41 s before the model held its full error set. The dc runs took 11 % less CPU than in the
+d6097f3 run, and the model and its fault took more, so CI's total grew from 469 to 491 CPU minutes
+and its wall time stayed at 77 minutes, against 45.
+
 ## Budget
 
 One dc run at ss_cold must take at most 10 CPU minutes with its block simulations and model, of
 which the model's block simulations take about one. On dd36315 the run at ss_cold, dcin 0.05, took
 1370 CPU s through `signoff sim` (build/r2_ss_005) and 1296 CPU s when its deck was run again
-(build/short/full_x3), 2.4 times the 540 s left for it. That is the best figure with every accuracy
+(build/short/full_x3), 2.4 times the 540 s left for it. In the CI run of 5fbe461 the three ss_cold
+runs took 1385 to 1420 CPU s with their block decks. That is the best figure with every accuracy
 check met. Against 54a01ab it takes 8 % fewer Newton iterations on 16 % fewer transistors, 22 %
 fewer model evaluations in all. Its CPU time fell by 31 %, partly because the machine was less
-loaded than in the reference run. CI was not run again. Scaled from the d6097f3 run by the 22 %, its
-nine dc runs would come to about 180 CPU minutes and CI to about 420, still above 45 minutes of wall
-time on eight cores. The budget row stays in signoff/pending.
+loaded than in the reference run. In the CI run of 5fbe461 the nine dc runs
+came to 199 CPU minutes and CI to 491 CPU minutes and 77 minutes of wall time on eight cores,
+against 45. The budget row stays in signoff/pending.
 
 Reaching the budget needs close to three fifths fewer model evaluations than dd36315. The measured
 breakdown leaves these routes, none of which was taken:

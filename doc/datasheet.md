@@ -118,7 +118,7 @@ VCM - vcmi at release. The release comes 2.5 to 3.5 clock periods after en (abou
 
 ![wake-up at tt](plots/wake_up.png)
 
-The wake-up above is the whole circuit at tt with a DC input of 0.5 FS (run dc_tt_0.5,
+The wake-up above is the whole circuit at tt with a DC input of 0.5 FS (CI run of 5fbe461,
 extracted OTA). In that run en rises at the latest phase for the clock gate, 1 ns after a falling
 clk edge, so the integrators are released 1.243 us after en and valid rises 1.953 us after en.
 The integrators leave the reset state at release, and with 0.5 FS at the input y1 and y2 take a
@@ -127,38 +127,39 @@ the low end of the triangle weights.
 
 | parameter | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| en to valid, worst of three en phases (wake) | at most 5 us | 1.953 | 1.953 | 1.952 | schematic, extracted OTA | CI d6097f3 |
-| en to valid, stretch row (wake_stretch) | at most 2 us | 1.953 | 1.953 | 1.952 | schematic, extracted OTA | CI d6097f3 |
-| power while converting (power), logic as standard cells | at most 0.9 mW | 0.541 | | | schematic, extracted OTA | CI d6097f3 |
-| power-down current (pd_current), ladder and bench bias open | at most 1 uA | | | 0.520 (logic 0.083) | schematic, extracted OTA | CI d6097f3 |
+| en to valid, worst of three en phases (wake) | at most 5 us | 1.953 | 1.953 | 1.952 | schematic, extracted OTA | CI 5fbe461 |
+| en to valid, stretch row (wake_stretch) | at most 2 us | 1.953 | 1.953 | 1.952 | schematic, extracted OTA | CI 5fbe461 |
+| power while converting (power), logic as standard cells | at most 0.9 mW | 0.548 | | | schematic, extracted OTA | CI 5fbe461 |
+| power-down current (pd_current), ladder and bench bias open | at most 1 uA | | | 0.523 (logic 0.083) | schematic, extracted OTA | CI 5fbe461 |
 
 ## Specification rows
 
 Each figure is the worst at its corner over the mismatch draws, DC inputs or crossings that the
-row names, from the CI run of d6097f3 unless the run column says otherwise. Rows marked "project"
+row names, from the CI run of 5fbe461 unless the run column says otherwise. Rows marked "project"
 are this design's own and hold the short benches at the crossings of the supply and temperature
-ranges (temp -40 and 85 C, vdd 1.08 and 1.32 V, at every corner). The ota_extracted run on
-54a01ab gives the same figures as the CI run for every OTA row, to the digits shown.
+ranges (temp -40 and 85 C, vdd 1.08 and 1.32 V, at every corner). The ota_extracted runs on
+f0e1936 give the same figures as the CI run for every OTA row, to the digits shown.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| ota1_gain | at least 50 dB | 54.67 | 55.40 | 54.43 | extracted | CI d6097f3, ota_extracted |
-| ota1_pm, worse of the ph1 and ph2 networks | at least 60 deg | 87.1 | 83.8 | 84.8 | extracted | CI d6097f3, ota_extracted |
-| ota1_cm_pm | at least 45 deg | 95.5 | 97.5 | 94.9 | extracted | CI d6097f3, ota_extracted |
-| ota2_pm | at least 60 deg | 70.1 | 71.4 | 68.2 | extracted | CI d6097f3, ota_extracted |
-| ota2_cm_pm | at least 45 deg | 92.5 | 90.1 | 92.5 | extracted | CI d6097f3, ota_extracted |
-| int1_settle, 8/7 FS step to 0.05 % | at most 150 ns | 64.7 | 74.8 | 61.6 | extracted | CI d6097f3, ota_extracted |
-| the six rows above at the crossings (project) | as above | gain 52.53, pm 86.1, ota2 pm 69.2, settle 71.9 ns | gain 52.34, pm 83.8, ota2 pm 70.4, settle 82.1 ns | gain 52.72, pm 84.8, ota2 pm 68.2, settle 62.5 ns | extracted | CI d6097f3, ota_extracted |
-| ota1_swing at 1.2 V, 1.08 V and 1.32 V, both temperatures (project) | at least 0.400, 0.370 and 0.430 V | 0.587, 0.381, 0.606 | 0.591, 0.379, 0.604 | 0.613, 0.385, 0.613 | extracted | CI d6097f3, ota_extracted |
-| ota2_swing at 1.2 V, 1.08 V and 1.32 V, both temperatures (project) | at least 0.378, 0.350 and 0.406 V | 0.664, 0.473, 0.691 | 0.653, 0.472, 0.687 | 0.698, 0.476, 0.698 | extracted | CI d6097f3, ota_extracted |
-| ota_alone_gain, signoff/ota.toml | at least 50 dB | 54.59 | 55.35 | 54.31 | extracted OTA alone | CI d6097f3 |
-| thr1 to thr7, worst mean +- 3 sigma of 30 draws | within +-0.25 LSB | 0.099 | 0.081 | 0.124 | schematic | CI d6097f3 |
-| quantizer_undecided, 30 draws (project) | 0 | 0 | 0 | 0 | schematic | CI d6097f3 |
-| threshold_memory, prior decision 2 LSB away (project) | at most 0.05 LSB | 0.002 | 0.033 | 0 | schematic | CI d6097f3 |
-| switch_settle and its crossings, slowest group to 14 bits (project) | at most 100 ns | 53.0 | 69.95 | 57.85 | schematic | CI d6097f3 |
-| function_tt, dcin -0.5, 0.05 and 0.5 FS | at most 1 %FS | 0.097 | | | schematic, extracted OTA | CI d6097f3 |
-| dc_error, the same three inputs | at most 1 %FS | 0.097 | 0.073 | 0.122 | schematic, extracted OTA | CI d6097f3 |
-| dwa, DAC1 against the reference rotation (project) | 0 cycles | 0 | 0 | 0 | schematic, extracted OTA | CI d6097f3 |
+| ota1_gain | at least 50 dB | 55.88 | 56.61 | 55.66 | extracted | CI 5fbe461, ota_extracted |
+| ota1_pm, worse of the ph1 and ph2 networks | at least 60 deg | 84.2 | 83.4 | 81.9 | extracted | CI 5fbe461, ota_extracted |
+| ota1_cm_pm | at least 45 deg | 94.4 | 96.3 | 94.0 | extracted | CI 5fbe461, ota_extracted |
+| ota2_pm | at least 60 deg | 70.3 | 72.8 | 69.1 | extracted | CI 5fbe461, ota_extracted |
+| ota2_cm_pm | at least 45 deg | 89.5 | 85.6 | 90.5 | extracted | CI 5fbe461, ota_extracted |
+| int1_settle, 8/7 FS step to 0.05 % | at most 150 ns | 57.3 | 67.8 | 47.7 | extracted | CI 5fbe461, ota_extracted |
+| the six rows above at the crossings (project) | as above | gain 53.71, pm 83.3, ota2 pm 69.7, settle 69.6 ns | gain 53.50, pm 83.4, ota2 pm 70.4, settle 77.7 ns | gain 53.94, pm 81.9, ota2 pm 69.1, settle 60.7 ns | extracted | CI 5fbe461, ota_extracted |
+| ota1_swing at 1.2 V, 1.08 V and 1.32 V, both temperatures (project) | at least 0.400, 0.370 and 0.430 V | 0.607, 0.414, 0.635 | 0.600, 0.413, 0.633 | 0.641, 0.417, 0.641 | extracted | CI 5fbe461, ota_extracted |
+| ota2_swing at 1.2 V, 1.08 V and 1.32 V, both temperatures (project) | at least 0.378, 0.350 and 0.406 V | 0.670, 0.489, 0.705 | 0.651, 0.488, 0.700 | 0.712, 0.493, 0.712 | extracted | CI 5fbe461, ota_extracted |
+| ota_alone_gain, signoff/ota.toml | at least 50 dB | 55.80 | 56.56 | 55.54 | extracted OTA alone | CI 5fbe461 |
+| thr1 to thr7, worst mean +- 3 sigma of 30 draws | within +-0.25 LSB | 0.099 | 0.081 | 0.123 | schematic | CI 5fbe461 |
+| quantizer_undecided, 30 draws (project) | 0 | 0 | 0 | 0 | schematic | CI 5fbe461 |
+| threshold_memory, prior decision 2 LSB away (project) | at most 0.05 LSB | 0.002 | 0.033 | 0 | schematic | CI 5fbe461 |
+| switch_settle and its crossings, slowest group to 14 bits (project) | at most 100 ns | 53.1 | 78.86 | 61.6 | schematic | CI 5fbe461 |
+| function_tt, dcin -0.5, 0.05 and 0.5 FS | at most 1 %FS | 0.085 | | | schematic, extracted OTA | CI 5fbe461 |
+| dc_error, the same three inputs | at most 1 %FS | 0.085 | 0.049 | 0.122 | schematic, extracted OTA | CI 5fbe461 |
+| model_match, the same three inputs against the full loop model on block decks at the same corner | at most 0.5 %FS | 0.073 | 0.061 | 0.085 | schematic, extracted OTA, against the model | CI 5fbe461 |
+| dwa, DAC1 against the reference rotation (project) | 0 cycles | 0 | 0 | 0 | schematic, extracted OTA | CI 5fbe461 |
 | logic_bench, RTL and synthesised cells in Icarus | 0 failures | 0 | | | Icarus, 4384 checks each | logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic |
 | flow_violations | 0 | 0 | | | OpenROAD | flow |
@@ -174,7 +175,8 @@ the thresholds (30 draws) and the model (10 draws).
 Outside CI the whole circuit also ran at ss, 85 C, 1.08 V over the three DC inputs (worst
 0.085 %FS, valid at 1.953 us), at ff, -40 C, 1.32 V with -0.3 FS (0.068 %FS) and at tt with a 45 %
 duty clock of 2 ns edges through 1 kOhm (0.0073 %FS), every row met (run crossings,
-doc/crossings.md, which also holds the block benches at six crossings).
+doc/crossings.md, which also holds the block benches at six crossings). Those cases ran on
+commits before the full loop model and the OTA's larger input pair, as doc/crossings.md names.
 
 ## Loop model rows
 
@@ -277,13 +279,14 @@ at 40 dB a decade above the 22 kHz band.
 
 ![whole circuit at tt, dcin 0.5](plots/dc_run.png)
 
-The whole circuit at tt with a DC input of 0.5 FS (run dc_tt_0.5, extracted OTA). The codes settle
-between 4 and 7, and the triangle-weighted mean of the 96 codes after valid is 0.49915 against 0.5
-(0.085 %FS, and 0.036 %FS from the ideal loop at the same input). The settled y1 and y2, sampled
-2 ns before each ph2 opens, stay within 0.295 and 0.266 V differential. The larger excursions, up
-to 0.460 V on y1 and 0.336 V on y2, are the charge steps at the start of ph2, before the OTA has
-settled. DAC1's inputs matched the reference rotation in all 115 cycles after release. The run
-took 1733 CPU s for 44,008 time points.
+The whole circuit at tt with a DC input of 0.5 FS (CI run of 5fbe461, extracted OTA). The codes
+settle between 4 and 7, and the triangle-weighted mean of the 96 codes after valid is 0.49915
+against 0.5 (0.085 %FS). The full loop model on block decks at the same corner gives 0.49891, so
+the model error is 0.024 %FS. The settled y1 and y2, sampled 2 ns before each ph2 opens, stay
+within 0.295 and 0.265 V differential. The larger excursions, up to 0.448 V on y1 and 0.332 V on
+y2, are the charge steps at the start of ph2, before the OTA has settled. DAC1's inputs matched
+the reference rotation in all 115 cycles after release. The run took 1318 CPU s with its block
+decks, for 37,895 time points on 835 transistors.
 
 ## Changes from the published 5 V design
 
@@ -299,7 +302,7 @@ and its seven-unit capacitor DAC. What changed, and why, is listed here.
 | gain fit | C1 = C2 = 7 Cu and C3 = 12 Cu in the first integrator, C4 = 9 Cu, C5 = 7 Cu and C6 = 6 Cu in the second (Section II, Table 1). | Cs1 = 7 Cu, Cf1 = 36 Cu, Cs2 = 18 Cu and Cf2 = 14 Cu, with seven 1 Cu DAC units on each integrator. | With Cf1 = 12 Cu int1 leaves its range at ss_cold and the mean code settles 7 %FS low (design review R1). The fit (model/fit_gains.py, doc/loop_fit.md) keeps the (1 - z^-1)^2 noise transfer for the quantizer gain of the vdd/14 LSB and takes the smallest even Cf1 that holds y1 within OTA1's worst range less 50 mV a side. |
 | input common mode | The OTA works about a 2.5 V common mode at mid-supply (Section III.1, equation (4)), with 1.5 to 3.5 V of input range required (Table 3). | The summing nodes sit at vcmi = vdd/4 and the outputs at VCM = vdd/2. The input pair is PMOS. Reset ties the summing nodes to vcmi and the outputs to VCM. | At ss_cold an NMOS pair at vdd/2 keeps at most 0.16 V for its tail, and a 2/4 um transmission gate at mid-rail measures 47.6 kOhm (design review R3). At vdd/4 a PMOS pair keeps room for its tail, and the summing-node switches are single NMOS with full gate drive. |
 | DAC linearity | Seven 0.2 pF units driven straight from the comparators, so that only capacitor mismatch remains (Section III.3, Fig. 13), against a 0.5 LSB limit (Table 2). | DAC1 is driven through a transmission-gate barrel rotator whose pointer advances by the code modulo 7 every cycle (data-weighted averaging). DAC2 takes the plain code, since int1's gain shapes its errors. | With 0.087 % unit mismatch drawn on both DACs, the loop model with ph1 kT/C and no OTA terms gives 69.80 dB at -6 dBFS in the worst of 10 draws with a plain DAC1, and 86.36 dB with rotation (run loop_budget), against the 78 dB row. |
-| switches and clock | Two non-overlapping phases with delayed copies against charge injection, 17 ns of non-overlap and 5 ns of delay (Section III.4, Fig. 14 and 15). The switches are not sized there. | The same phase scheme, with 3 to 12 ns of non-overlap and 1 to 4 ns of delay. Input sampling on the bottom plates through 14/28 um transmission gates, single NMOS switches at vcmi, DAC plates switched by single devices at the rails with one transmission gate shorting each pair. Every switch settles to 14 bits within 100 ns. | At 1.08 V, slow and cold, a transmission gate at mid-rail has little gate drive (design review R4 and D7), so each group is sized by the switches bench. The slowest takes 69.95 ns at ss_cold (schematic, CI d6097f3). |
+| switches and clock | Two non-overlapping phases with delayed copies against charge injection, 17 ns of non-overlap and 5 ns of delay (Section III.4, Fig. 14 and 15). The switches are not sized there. | The same phase scheme, with 3 to 12 ns of non-overlap and 1 to 4 ns of delay. Input sampling on the bottom plates through 14/28 um transmission gates, single NMOS switches at vcmi, DAC plates switched by single devices at the rails with one transmission gate shorting each pair. Every switch settles to 14 bits within 100 ns. | At 1.08 V, slow and cold, a transmission gate at mid-rail has little gate drive (design review R4 and D7), so each group is sized by the switches bench. The slowest, the CMFB precharge, takes 78.86 ns at ss_cold (schematic, CI 5fbe461). |
 | comparator | A comparator against a reference pair, D flip-flops after it and a thermal encoder in gates (Section III.2, Fig. 9, equation (7)). | Input capacitors subtract the tap pair in charge, the preamp stores its own offset, a dynamic latch decides and a NOR SR latch holds the decision through the DAC phase. The logic counts the ones. | A differential-difference preamp at comparators 1 and 7 runs in weak inversion at 1.08 V and its threshold follows the tail mismatch (design review R2). |
 
 For comparison, the published OTA has 60 dB of gain, 89 degrees of phase margin and 45 V/us of
@@ -333,7 +336,7 @@ been measured.
 | ota_extracted | `signoff sim signoff/spandel.toml B --corner C --samples 0` for each of the four benches and corners | f0e1936 | extracted OTA |
 | model_f0e1936 | `signoff sim signoff/spandel.toml model --corner C -j 2`, for each corner | f0e1936 | model on block decks with the extracted OTA |
 | sweep | `make sweep` (doc/sweep.md) | 58d4f54 | model at ff_hot, nominal sample |
-| dc_tt_0.5 | `signoff sim signoff/spandel.toml dc --corner tt --samples 0 --at dcin=0.5` | 54a01ab | schematic, extracted OTA |
+| CI 5fbe461 | `.ci/run` in a clean clone beside the shared lock (SIGNOFF PASS for both configurations) | 5fbe461 | every source |
 | loop_budget | `python3 benches/loop_budget.py 10` | this revision | model at tt, ph1 kT/C, unit mismatch drawn at 0.087 % |
 | crossings | `make crossings` (doc/crossings.md) | d6097f3 and later, as each case names | schematic, extracted OTA |
 
