@@ -86,8 +86,8 @@ fresh machine:
     make test     # what CI runs: Python packages, logic, layout, then the pytest suite
 
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. The run of 5fbe461 took 77 minutes on 8
-cores and 491 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
+configuration in signoff/ and prints signoff/pending. The run of ce48eab took 65 minutes on 8
+cores and 415 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | target | what it does |

@@ -223,13 +223,24 @@ against 41 s before the model held its full error set. The dc runs took 11 % les
 d6097f3 run, and the model and its fault took more, so CI's total grew from 469 to 491 CPU minutes
 and its wall time stayed at 77 minutes, against 45.
 
+## CI run of ce48eab
+
+The same `.ci/run` on ce48eab, which differs from 5fbe461 in benches/fingers.py (fingers join only
+within their own subcircuit, with the same output on the extracted OTA) and in documents, ended in
+SIGNOFF PASS for both configurations in 64 min 55 s of wall time and 415 CPU minutes (24,813 s
+user, 112 s system), with the machine otherwise idle. Every dc run took the same time points and
+Newton iterations as in the 5fbe461 run, and 10 to 17 % less CPU: 1092 to 1106 s at tt, 1165 to
+1188 s at ss_cold and 940 to 1029 s at ff_hot, block decks included. The model bench's draws took
+52 CPU s on average. The difference from the 5fbe461 run is the load of other simulations on the
+machine during that run's first minutes.
+
 ## Budget
 
 One dc run at ss_cold must take at most 10 CPU minutes with its block simulations and model, of
 which the model's block simulations take about one. On dd36315 the run at ss_cold, dcin 0.05, took
 1370 CPU s through `signoff sim` (build/r2_ss_005) and 1296 CPU s when its deck was run again
-(build/short/full_x3), 2.4 times the 540 s left for it. In the CI run of 5fbe461 the three ss_cold
-runs took 1385 to 1420 CPU s with their block decks. That is the best figure with every accuracy
+(build/short/full_x3), 2.4 times the 540 s left for it. In the CI run of ce48eab, on an otherwise idle
+machine, the three ss_cold runs took 1165 to 1188 CPU s with their block decks. That is the best figure with every accuracy
 check met. Against 54a01ab it takes 8 % fewer Newton iterations on 16 % fewer transistors, 22 %
 fewer model evaluations in all. Its CPU time fell by 31 %, partly because the machine was less
 loaded than in the reference run. In the CI run of 5fbe461 the nine dc runs

@@ -317,7 +317,7 @@ been measured.
 | noise | ngspice has no periodic noise analysis and its devices are silent in transient. The OTA and ph2 switch noise in the loop model is an estimate from `.noise`, folded as sampled (doc/model.md). |
 | stretch SNDR | the 84 dB stretch row is missed at every corner on the model (78.85 dB at ff_hot in the worst draw). It needs a larger unit capacitor and less OTA1 flicker. |
 | layout | only the OTA with its CMFB is drawn and extracted. Every other block is simulated as its schematic with estimated wire loads, and the logic in the power and pd runs is the synthesised netlist without wiring. |
-| CPU time | one dc run at ss_cold is over its budget of 600 CPU s, and CI over 45 minutes on 8 cores (doc/cpu.md, signoff/pending cpu_budget) |
+| CPU time | one dc run at ss_cold takes 1165 to 1188 CPU s against its budget of 600, and CI 65 minutes on 8 cores against 45, in the CI run of ce48eab (doc/cpu.md, signoff/pending cpu_budget) |
 | int2 margin | 69.1 degrees at ff_hot (extracted), 9 degrees above the 60 degree row and about 4.5 degrees below the schematic. The dummy load on y2 in ph1 (design review R12) is not fitted. |
 | OTA slew | not measured on its own. int1_settle includes slewing and meets its row, and the model's settled fraction comes from steps of -5 and +9 DAC units. |
 | power-down | run at ff_hot only, without mismatch (doc/power_down.md) |
