@@ -11,11 +11,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 from loop import LEVELS, Loop, sndr_db  # noqa: E402
+from model import CYCLES, OSR, TONE_BIN  # noqa: E402
 
-CYCLES = 2 ** 16
-OSR = 64
-TONE_BIN = 61
 VDD = 1.2
 TEMPERATURE = 300.15
 # cap_cmim: 1 %/sqrt(area in um2), 133 um2 for a 200 fF unit
