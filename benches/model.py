@@ -166,6 +166,32 @@ def monotonic_part(inputs, outputs):
 
 # int1 step response
 
+# int1's load: the sampling branch of int2, read from top/int2.spice so that it follows its sizes
+
+LOAD_DEVICES = ("xmsip", "xmsipb", "xmsin", "xmsinb", "xmshort", "xmshortb", "xmtopp", "xmtopn",
+                "xmsump", "xmsumn", "xcsp", "xcsn", "xwbotp", "xwbotn", "xwtopp", "xwtopn")
+
+
+def next_stage_load(outp, outn):
+    """int2's input switches, sampling capacitors and their wire loads on int1's outputs outp and
+    outn, with int2's summing nodes held at vcmi as its OTA holds them. DAC2 hangs on the top
+    plates, which sit on vcmi whenever int1 drives them, so it is left out."""
+    nets = {"vinp": outp, "vinn": outn, "botp": "loadbp", "botn": "loadbn", "topp": "loadtp",
+            "topn": "loadtn", "sump": "loadsp", "sumn": "loadsn", "vss": "0"}
+    lines = {}
+    for line in (ROOT / "top" / "int2.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in LOAD_DEVICES:
+            if words[0] in lines:
+                raise ValueError(f"top/int2.spice names {words[0]} twice")
+            lines[words[0]] = " ".join(["xl" + words[0][1:]] + [nets.get(w, w) for w in words[1:]])
+    missing = [name for name in LOAD_DEVICES if name not in lines]
+    if missing:
+        raise ValueError(f"top/int2.spice has no {', '.join(missing)}; int1's load cannot be built")
+    lines["sum"] = "vlsump loadsp vcmi 0\nvlsumn loadsn vcmi 0"
+    return "\n".join(lines.values())
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
@@ -254,20 +280,7 @@ xdcmi vcmi 0 cap_cmim w=20u l=20u
 xint vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd 0 int1
 
 * next stage: the sampling branch of int2 on each output
-xlsnp outp ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlspp outp ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlsnn outn ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlspn outn ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
-xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
-xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
-xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
-xlsump loadtp ph2 loadsp 0 sg13_lv_nmos w=8u l=0.13u
-xlsumn loadtn ph2 loadsn 0 sg13_lv_nmos w=8u l=0.13u
-xlshort loadbp ph2d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlshortb loadbp ph2db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlvsp loadsp 0 cparasitic c=50f
-xlvsn loadsn 0 cparasitic c=50f
+{next_stage_load('outp', 'outn')}
 
 .control
 set num_threads=1
@@ -356,14 +369,7 @@ xint1 vinp1 vinn1 outp1 outn1 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db 
 xint2 vinp2 vinn2 outp2 outn2 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias2 en vdd 0 int2
 
 * int1 load: the sampling branch of int2
-xlsnp outp1 ph1d loadbp 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlspp outp1 ph1db loadbp vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlsnn outn1 ph1d loadbn 0 sg13_lv_nmos w=14u l=0.13u ng=2
-xlspn outn1 ph1db loadbn vdd sg13_lv_pmos w=28u l=0.13u ng=4
-xlcp loadtp loadbp cap_cmim w=48.96u l=48.96u
-xlcn loadtn loadbn cap_cmim w=48.96u l=48.96u
-xltp loadtp ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
-xltn loadtn ph1 vcmi 0 sg13_lv_nmos w=4u l=0.13u
+{next_stage_load('outp1', 'outn1')}
 
 * noiseless probes of the voltage across each sampling capacitor, whose charge is what a phase
 * leaves behind. A pin voltage alone carries the switches' noise far above any bandwidth that
