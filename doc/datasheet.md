@@ -206,11 +206,16 @@ alone. Without any noise term the worst draws give 89.0 to 89.5 dB. The model_ma
 compares the whole circuit's weighted mean code with this same model on block decks run at the
 dc run's corner, is in the table of specification rows.
 
-The stretch row is missed by 4.2 to 5.2 dB. doc/model.md tabulates the changes that would close
-it on the model. The larger input pair and output sources of this revision are the first change
-tried on the circuit (doc/failures/model-sndr-ota-noise.md). It took OTA1's in-band noise down by
-2.3 dB and restored the 78 dB row with 0.85 dB to spare at ff_hot. The rest needs twice the unit
-capacitor with twice the OTA current and a further cut of OTA1's flicker, which has not been tried.
+The stretch row is missed by 4.2 to 5.2 dB. The larger input pair and output sources of this
+revision are the first change tried on the circuit (doc/failures/model-sndr-ota-noise.md). It
+took OTA1's in-band noise down by 2.3 dB and restored the 78 dB row. Two more changes were tried
+and are kept as patches, not in the product (doc/model.md, Attempts on the circuit;
+doc/failures/model-sndr-stretch.md). Twice the unit capacitor with every switch twice as wide
+gave 81.21 dB at tt in the worst draw, 0.555 mW and every row run met. Four times the input
+pair's gate area on top of it gave 81.58 dB but missed int1_settle at its ss_cold crossing, and
+1.25 times the OTA currents besides gave 81.88 dB at 0.659 mW, over the 0.65 mW that the stretch
+allows. OTA1's flicker and ph1 kT/C would both have to fall further, by four times the unit
+capacitor at about 0.86 mW or by chopping in OTA1.
 
 ## First integrator's OTA, schematic and extracted
 
@@ -315,7 +320,7 @@ been measured.
 | item | state |
 |---|---|
 | noise | ngspice has no periodic noise analysis and its devices are silent in transient. The OTA and ph2 switch noise in the loop model is an estimate from `.noise`, folded as sampled (doc/model.md). |
-| stretch SNDR | the 84 dB stretch row is missed at every corner on the model (78.85 dB at ff_hot in the worst draw). It needs a larger unit capacitor and less OTA1 flicker. |
+| stretch SNDR | the 84 dB stretch row is missed at every corner on the model (78.85 dB at ff_hot in the worst draw). Three changes were tried; the best within 0.65 mW reached 81.21 dB at tt (doc/failures/model-sndr-stretch.md). |
 | layout | only the OTA with its CMFB is drawn and extracted. Every other block is simulated as its schematic with estimated wire loads, and the logic in the power and pd runs is the synthesised netlist without wiring. |
 | CPU time | one dc run at ss_cold takes 1165 to 1188 CPU s against its budget of 600, and CI 65 minutes on 8 cores against 45, in the CI run of ce48eab (doc/cpu.md, signoff/pending cpu_budget) |
 | int2 margin | 69.1 degrees at ff_hot (extracted), 9 degrees above the 60 degree row and about 4.5 degrees below the schematic. The dummy load on y2 in ph1 (design review R12) is not fitted. |

@@ -176,8 +176,42 @@ correlated double sampling) each gives about 2 dB and restores the 78 dB row. Th
 twice the unit capacitor with twice the OTA current, and OTA1's noise power cut by a further 4
 (a larger input pair for the flicker), which gives 83.7 to 84.5 dB.
 
-The first change tried on the circuit is the larger input pair and output sources of f0e1936,
-which cut OTA1's in-band noise power by 2.3 dB rather than the factor of 4 in the table, because
-the folded wideband noise remains. It gives 79.23, 79.76 and 78.85 dB in the worst draw at tt,
-ss_cold and ff_hot. Doubling Cu needs a second DAC, sampling and feedback array, twice the OTA
-current within the 0.65 mW that the stretch allows, and a new layout, and has not been tried.
+### Attempts on the circuit
+
+Three changes were tried on the circuit, each within the 0.65 mW that the stretch allows and with
+the rows it touches run again. Attempts 2 and 3 are kept as patches in doc/attempts/ and are not in
+the product; the commit a3c815b that they apply to has the model bench's int1 load built from
+top/int2.spice. Each model figure is the worst of the ten fixed-seed draws at tt
+(`signoff sim signoff/spandel.toml model --corner tt --samples 10`), whose worst draw is draw 8
+in each attempt.
+
+| attempt | change | OTA1 in the runs | sndr at tt, worst draw | ota1_noise, ktc alone (dBFS; draws 1 to 10 in attempt 1, draw 8 after) | other rows run at tt unless named | result |
+|---|---|---|---|---|---|---|
+| 1 (f0e1936, in the product) | OTA input pair 80/0.5 to 160/0.75 um, output sources 27/1 to 54/2 um | extracted | 79.23 dB (CI 5fbe461) | -90.2 to -89.0, -96.7 to -95.0 | every row met in CI | kept; 4.8 dB short |
+| 2 (stretch-2.patch) | Cu doubled: every capacitor of int1, int2 and both DACs at twice its area, every switch there twice as wide; OTA currents unchanged | extracted | 81.21 dB (81.21 to 81.87) | -90.39, -98.88 | power 0.555 mW; int1_settle 121.9 ns, 127.2 ns at ss_cold, 145.6 ns at its ss_cold crossing (150 allowed); switch_settle 81.6 ns at ss_cold; OTA1 gain 55.9 dB, pm 86.8 deg; OTA2 pm 69.2 deg; clock rows met | 2.8 dB short |
+| 3a (stretch-3a.patch) | attempt 2 with the OTA input pair at 320/1.5 um, four times its gate area | schematic | 81.58 dB (81.58 to 82.65) | -92.37, -98.88 | int1_settle 157.1 ns at the ss_cold crossing of 85 C and 1.32 V: missed; OTA1 pm 84.2 deg, OTA2 pm 74.7 deg | settling missed |
+| 3b (stretch-3b.patch) | attempt 3a with both OTAs' bias diode at 16/4 um, 1.25 times their currents | schematic | 81.88 dB (81.88 to 82.59) | -91.96, -98.88 | int1_settle 108.4 ns, 131.4 ns at the ss_cold crossing; power 0.659 mW: over the 0.65 mW of the stretch | 2.1 dB short, and over its power |
+
+Attempt 2's runs: build/a2_model_tt, a2_step_tt, a2_step_ss_cold, a2_sw_ss, a2_power, a2_int1_ac,
+a2_int2_ac and a2_clkgen; attempt 3a's a3_model_tt, a3_step_tt, a3_step_ss_cold, a3_int1_ac and
+a3_int2_ac; attempt 3b's a3b_model_tt, a3b_step_tt, a3b_step_ss_cold, a3b_step_ff_hot and
+a3b_power, all with `--samples 0` except the model runs, and `--schematic` in attempt 3. Only tt
+was run for the sndr figures, since the stretch row is missed there. The clkgen bench drives its
+own fixed load, so it does not see the doubled switch gates.
+
+Doubling Cu halved ph1 kT/C (-96.2 to -98.9 dBFS in draw 8 at tt, against CI ce48eab) and the
+folded white part of OTA1's noise, and gave 2 dB. OTA1's in-band noise fell only from -89.0 to
+-90.4 dBFS, because its flicker does not scale with
+Cu. Four times the pair's gate area cut it by 2 dB more, but the pair's capacitance lowers the
+feedback factor, and int1_settle rose past 150 ns at ss_cold, 85 C and 1.32 V. A quarter more
+current restored the settling and took the power to 0.659 mW, and the SNDR rose only 0.3 dB.
+With OTA1's noise left out entirely the model gives 87.9 dB (attempt 3b, draw 8) and with ph1
+kT/C left out 84.5 dB, so the stretch needs both cut further. That would take Cu at four times
+its first value with about twice the OTA current to settle it, about 0.86 mW since the two OTAs
+draw 0.31 mW of attempt 1's 0.548 mW, or chopping or correlated double sampling in OTA1, a change
+of architecture. Within the 0.65 mW of the stretch the best figure that holds every row run is
+attempt 2's 81.2 dB. The stretch row stays missed. The product keeps attempt 1, which meets every
+row at every corner in CI: attempt 2 does not reach the stretch, doubles the area of every
+capacitor, leaves int1_settle 4 ns of margin at its worst crossing
+against 72 ns in the product (77.7 ns at the ss_cold crossings, CI 5fbe461), and was run at tt for
+most of its rows.
