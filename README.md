@@ -85,6 +85,9 @@ fresh machine:
     make          # builds the logic and runs the whole circuit at typical, three DC inputs
     make test     # what CI runs: Python packages, logic, layout, then the pytest suite
 
+In a fresh clone of 00d7510 with an empty HOME, `make` took 21 minutes of wall time on this machine
+(the three dc runs side by side, 3531 CPU s in all) and met every row of the dc bench at tt.
+
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending. The run of ce48eab took 65 minutes on 8
 cores and 415 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from

@@ -256,3 +256,42 @@ breakdown leaves these routes, none of which was taken:
 | the logic's code and valid outputs read as digital values, not through eight transistor inverters | 2 % of the transistors, no time points (p2mnc) | a change to top/ctrl_cosim.spice and dc.py |
 | the power and pd benches as command benches that merge the fingers too | 9 % of their transistors, about 1 CPU minute of CI | two decks rewritten as scripts |
 | the 18 cycles that the dc run simulates after the 96th code, which only the dwa row reads | 14 % of a run | a shorter run, which the project's rules do not allow without a decision |
+
+## Attempts and analysis
+
+Three changes have been made to bring the dc run within its budget, each measured: xtrtol 3 (D10,
+36,998 against 56,647 time points at ss_cold), clock edges in two pieces (14 % fewer time points)
+and the extracted fingers merged (989 to 835 transistors). The settings that cut more time points
+(xtrtol 4, method trap, a 50 ns maximum step, slower logic bridges, a clock with no breakpoints)
+each moved y1 past 0.1 mV, changed codes or stopped the run (the tables above). The best figure
+with every accuracy check met is 1165 to 1188 CPU s at ss_cold in the CI run of ce48eab.
+
+The budget is out of reach for this circuit on this simulator at the accuracy that the dc and
+model_match rows need, by these figures from that run and the 5fbe461 run, which took the same
+counts:
+
+| quantity | now | within 600 s |
+|---|---|---|
+| CPU of the block decks and model in a dc run | about 55 s | 55 s |
+| CPU of the whole-circuit deck | about 1120 s | at most 545 s |
+| transistors | 835 | |
+| Newton iterations | 206,074 to 208,909 | |
+| CPU per transistor and iteration | 6.4 us | 6.4 us |
+| transistors times iterations | 174 million | at most 85 million |
+| iterations a cycle, over the 112.6 cycles of 40 us | about 1850 | at most 900 at 835 transistors |
+| transistors at 1850 iterations a cycle | 835 | at most 406 |
+
+At the 720 transistors that the architecture gives as the bare minimum of its blocks (design
+review R14), the run would have to take at most 1040 iterations a cycle, 56 % of now. At the
+present iterations a cycle it would have to hold at most 406 transistors, fewer than the blocks
+need. Iterations a cycle are about 344 accepted time points, 133 rejected ones and 3.9 Newton
+iterations to each attempted step. The time points sit in about sixteen groups of circuit events
+of 9 to 36 points each (the table of one cycle above), so no one block holds more than an eighth of
+them, and the settings that take fewer points lose the accuracy that model_match reads. A redesign
+of the comparators and DAC units with fewer transistors saves load time in proportion (a third of
+them at most, 273 and 196 of 835) and cannot close a factor of two. The CI wall time follows:
+415 CPU minutes on eight cores is 52 minutes with perfect packing, and the nine dc runs of 19 to 20
+minutes each on one core set it. With every dc run at 600 s, CI would come to about 335 CPU
+minutes, 42 minutes at perfect packing.
+
+cpu_budget therefore stays in signoff/pending with this analysis and its best figure.

@@ -24,3 +24,10 @@ The first two are in dd36315 and bring the run to 1296 to 1370 CPU s at ss_cold,
 all 96 codes equal to 54a01ab's. The budget is still missed by a factor of 2.4 and stays in
 signoff/pending. Meeting it needs close to three fifths fewer model evaluations, which only fewer
 transistors in the comparators and DAC units, or fewer circuit events at each edge, can give.
+
+## Analysis
+In the CI run of ce48eab the whole-circuit deck at ss_cold took about 1120 CPU s of its 1165 to
+1188, 6.4 us for each transistor and Newton iteration. The budget leaves 545 s, 85 million
+transistor-iterations against 174 million, which needs both fewer transistors than the blocks'
+bare minimum and fewer iterations than the accuracy of model_match allows (doc/cpu.md, Attempts
+and analysis). cpu_budget stays in signoff/pending as unmet.
