@@ -105,6 +105,11 @@ in the schematic of the rest. The noise terms draw their sequences from the samp
 | ss_cold | 79.76 dB (3) | 79.76 to 80.55 | 89.03 to 90.36 | 86.58 to 87.70 | 82.53 to 83.36 |
 | ff_hot | 78.85 dB (8) | 78.85 to 79.97 | 89.54 to 90.51 | 85.93 to 86.97 | 81.71 to 82.67 |
 
+Commit a3c815b builds int1's load in the step and noise decks from int2's own devices in
+top/int2.spice, with its ph2 switches and bottom-plate short, where the decks had held a copy with
+a narrower short. The ten draws at ff_hot then gave 78.95 to 79.81 dB (build/m_ff, `-j 3`), and
+draws 1 and 2 at tt 79.95 and 79.74 dB against 80.05 and 79.95 dB in CI ce48eab.
+
 The sndr row (78 dB) is met on every draw at every corner, by 0.85 dB at ff_hot. The
 sndr_stretch row (84 dB) is missed at every corner. The worst draw is set by the noise sequence
 of its seed more than by its mismatch, and other seeds move it by a few tenths of a dB.
