@@ -37,8 +37,8 @@ extracted figures side by side, and the main curves.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| sndr (10 draws, -6 dBFS) | >= 78 dB | 79.23 | 79.76 | 78.85 | model |
-| sndr_stretch | >= 84 dB | 79.23, missed | 79.76, missed | 78.85, missed | model, stretch row |
+| sndr (10 draws, -6 dBFS) | >= 78 dB | 79.44 | 79.82 | 78.95 | model, CI 70af9cd |
+| sndr_stretch | >= 84 dB | 79.44, missed | 79.82, missed | 78.95, missed | model, stretch row, CI 70af9cd |
 | thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.099 | 0.081 | 0.123 | schematic |
 | quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic |
 | threshold_memory (project row) | <= 0.05 LSB | 0.002 | 0.033 | 0 | schematic |
@@ -89,8 +89,8 @@ In a fresh clone of 00d7510 with an empty HOME, `make` took 21 minutes of wall t
 (the three dc runs side by side, 3531 CPU s in all) and met every row of the dc bench at tt.
 
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. The run of ce48eab took 65 minutes on 8
-cores and 415 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
+configuration in signoff/ and prints signoff/pending. The run of 70af9cd took 69 minutes on 8
+cores and 443 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | target | what it does |

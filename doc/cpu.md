@@ -295,3 +295,13 @@ minutes each on one core set it. With every dc run at 600 s, CI would come to ab
 minutes, 42 minutes at perfect packing.
 
 cpu_budget therefore stays in signoff/pending with this analysis and its best figure.
+
+## CI run of 70af9cd
+
+`.ci/run` in a clean clone beside the shared lock, with an empty HOME, timed by /usr/bin/time, on
+70af9cd (the model bench's int1 load built from top/int2.spice; the circuit as in ce48eab): 68 min
+31 s of wall time and 443 CPU minutes (26,478 s user, 124 s system), ending in SIGNOFF PASS for
+both configurations (48 of 48 spec items, 3 of 3 faults, the lock compared). signoff timed the
+spec group at 3244 s and the faults at 792 s. The dc runs took 1131 to 1187 CPU s at ss_cold with
+their block decks, 1083 to 1097 s at tt and 1013 to 1072 s at ff_hot. The best figure for the
+budget is still 1131 s at ss_cold, against 600.

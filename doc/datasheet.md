@@ -193,9 +193,9 @@ correlated with that of Cs1.
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| sndr, -6 dBFS, worst of 10 draws | at least 78 dB | 79.23 | 79.76 | 78.85 | model, block decks on the schematic with the extracted OTA | model_f0e1936 |
-| sndr, the 10 draws | | 79.23 to 80.05 | 79.76 to 80.55 | 78.85 to 79.97 | as above | model_f0e1936 |
-| sndr_stretch (stretch row) | at least 84 dB | missed, 79.23 | missed, 79.76 | missed, 78.85 | as above | model_f0e1936 |
+| sndr, -6 dBFS, worst of 10 draws | at least 78 dB | 79.44 | 79.82 | 78.95 | model, block decks on the schematic with the extracted OTA | CI 70af9cd (int1's load from top/int2.spice); 79.23, 79.76, 78.85 in model_f0e1936 |
+| sndr, the 10 draws | | 79.44 to 80.09 | 79.82 to 80.64 | 78.95 to 79.81 | as above | CI 70af9cd |
+| sndr_stretch (stretch row) | at least 84 dB | missed, 79.44 | missed, 79.82 | missed, 78.95 | as above | CI 70af9cd |
 | OTA1 noise alone, in band | | -90.2 to -89.0 dBFS | -90.7 to -89.6 dBFS | -89.6 to -88.5 dBFS | as above | model_f0e1936 |
 | ph1 kT/C alone, in band | | -96.7 to -95.0 dBFS | -96.7 to -95.7 dBFS | -96.2 to -94.5 dBFS | as above | model_f0e1936 |
 | quantization alone, in band | | -96.1 dBFS | -96.1 dBFS | -96.1 dBFS | model | model_f0e1936 |
