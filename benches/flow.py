@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The stock OpenROAD flow on spandel_ctrl, then timing of the routed block at each library corner alone."""
+"""The stock OpenROAD flow on spandel_ctrl, then timing of the routed block at each library corner alone; setup and hold slack are the worse of the two corners."""
 
 import json
 import math
@@ -73,12 +73,13 @@ def route_drc_errors(metrics):
 
 
 def figures(drc_errors, sessions):
-    """setup slack at slow, hold slack at fast, and every violation of both corners."""
-    violations = drc_errors + sum(int(session[name]) for session in sessions.values() for name in SESSION_FIGURES[2:])
+    """The worse of both corners for setup and for hold, and every violation of both."""
+    corners = [sessions[corner] for corner in LIBRARIES]
+    violations = drc_errors + sum(int(session[name]) for session in corners for name in SESSION_FIGURES[2:])
     return {
         "violations": violations,
-        "setup_slack_ns": sessions["slow"]["setup_slack"],
-        "hold_slack_ns": sessions["fast"]["hold_slack"],
+        "setup_slack_ns": min(session["setup_slack"] for session in corners),
+        "hold_slack_ns": min(session["hold_slack"] for session in corners),
     }
 
 

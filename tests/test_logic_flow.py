@@ -45,11 +45,20 @@ def test_garbled_session_fails(text):
         flow.parse_session(text)
 
 
-def test_setup_from_slow_and_hold_from_fast():
+def test_worse_corner_for_setup_and_hold():
     result = flow.figures(0, {"slow": session(5.0, 0.3), "fast": session(9.0, 0.1)})
     assert result == {"violations": 0, "setup_slack_ns": 5.0, "hold_slack_ns": 0.1}
     result = flow.figures(0, {"slow": session(9.0, 0.1), "fast": session(5.0, 0.3)})
-    assert result == {"violations": 0, "setup_slack_ns": 9.0, "hold_slack_ns": 0.3}
+    assert result == {"violations": 0, "setup_slack_ns": 5.0, "hold_slack_ns": 0.1}
+
+
+def test_negative_slack_at_either_corner_is_kept():
+    result = flow.figures(0, {"slow": session(-0.2, 0.3), "fast": session(4.0, -0.05)})
+    assert result["setup_slack_ns"] == -0.2
+    assert result["hold_slack_ns"] == -0.05
+    result = flow.figures(0, {"slow": session(4.0, -0.05), "fast": session(-0.2, 0.3)})
+    assert result["setup_slack_ns"] == -0.2
+    assert result["hold_slack_ns"] == -0.05
 
 
 def test_violations_add_up():
