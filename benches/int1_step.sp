@@ -24,10 +24,12 @@ rvcmi vcmi_s vcmi 500
 xdcm vcm 0 cap_cmim w=20u l=20u
 xdcmi vcmi 0 cap_cmim w=20u l=20u
 
-* full-scale input against dac code three, the larger of the two steps (8/7 of full scale)
-vinp vinps 0 {vdd}
+* the cmfb halves its error every cycle after the release, from about 0.1 V, so the input first
+* balances dac code three (-1/7 of full scale, no charge a cycle) for nine cycles. Full scale then
+* arrives in the ph2 before the step, against the same code: 8/7 of full scale, the larger step.
+vinp vinps 0 pwl(0 {vdd*6/14} 4172.54n {vdd*6/14} 4173.04n {vdd})
 rinp vinps vinp 50
-vinn vinns 0 0
+vinn vinns 0 pwl(0 {vdd*8/14} 4172.54n {vdd*8/14} 4173.04n 0)
 rinn vinns vinn 50
 vd0 d0 0 {vdd}
 vd1 d1 0 {vdd}
@@ -59,17 +61,19 @@ xlvsn loadsn 0 cparasitic c=50f
 set num_threads=1
 * floating plates need a dc path for the operating point
 option rshunt=1e10
-save v(outp) v(outn) v(ph2) v(vdd) v(xint.sump) v(xint.sumn)
-tran 1n 1430n 1100n
+save v(outp) v(outn) v(ph2) v(vdd) v(vcm)
+tran 1n 4626.4n 4200n
 let half = v(vdd)[0]/2
 let y = v(outp) - v(outn)
+let cm = (v(outp) + v(outn))/2 - v(vcm)
 
+* the step's ph2, in the thirteenth cycle
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(ph2)=$&half rise=1 td=1120n
-meas tran t_fall when v(ph2)=$&half fall=1 td=1120n
+meas tran t_rise when v(ph2)=$&half rise=1 td=4316n
+meas tran t_fall when v(ph2)=$&half fall=1 td=4316n
 if t_rise < 0
-  echo "error: no ph2 rise after the reset release"
+  echo "error: no ph2 rise in the step cycle"
   quit 1
 end
 if t_fall < t_rise
@@ -77,6 +81,27 @@ if t_fall < t_rise
   quit 1
 end
 let t_end = t_fall - 1n
+
+* output common mode at the end of the ph2 before the step against the end of the step's ph2;
+* the hold network in ph1 sits elsewhere, so both are taken in ph2
+let t_before = -1
+meas tran t_before when v(ph2)=$&half fall=1 td=4200n
+if t_before > t_rise
+  echo "error: no ph2 fall before the step"
+  quit 1
+end
+let t_before_end = t_before - 1n
+meas tran cm_before find cm at=t_before_end
+meas tran cm_final find cm at=t_end
+let cm_offset_mv = cm_final*1e3
+let cm_unsettled_mv = (cm_before - cm_final)*1e3
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cm_unsettled_mv = $&cm_unsettled_mv"
+if abs(cm_unsettled_mv) > 1
+  echo "error: the output common mode is not within 1 mV of its settled value at the step"
+  quit 1
+end
+
 meas tran y_final find y at=t_end
 meas tran y_start find y at=t_rise
 let tol = 5e-4*abs(y_final)
