@@ -96,7 +96,7 @@ with the xtrtol line removed and run by hand.
 Both runs give a codes error of 0.0073 %FS and a model error of 0.0243 %FS. The settled y2 peak
 is 0.1307 V with the default and 0.1292 V with xtrtol 3. xtrtol 5 stopped at ss_cold and 7 gave
 wrong codes in earlier runs. xtrtol 4 on dd36315 kept all 96 codes at ss_cold with 10 % fewer
-iterations, but moved the settled y1 by up to 0.2 mV against xtrtol 3's 0.06 mV (doc/cpu.md), so
+iterations, but moved the settled y1 by up to 0.2 mV against xtrtol 3's 0.06 mV (Changes tried, below), so
 3 is kept.
 
 The iterations are ngspice's "Total iterations", which include the operating point. The CPU times
