@@ -17,9 +17,11 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/doc.mk
 
-# whole circuit on transistors at the typical corner, the three DC inputs
+# whole circuit on transistors at the typical corner, the three DC inputs; make plots reads its
+# run folders
+MODULATOR_RUN := build/modulator
 modulator: rtl layout $(PYTHON_DEPS)
-	$(SIGNOFF) sim signoff/spandel.toml dc --corner tt
+	$(SIGNOFF) sim signoff/spandel.toml dc --corner tt --out $(MODULATOR_RUN)
 
 test: rtl pytest
 

@@ -1,7 +1,7 @@
 KLAYOUT ?= klayout
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-# a dc bench run folder holding waves.txt
-DC_RUN ?= build/signoff/spandel/spec/dc/tt_dcin_0.5
+# a dc bench run folder holding waves.txt, by default the one that make writes at dcin 0.5
+DC_RUN ?= $(MODULATOR_RUN)/spec/dc/tt_dcin_0.5
 
 .PHONY: plots
 
