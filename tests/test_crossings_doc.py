@@ -1,11 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from crossings_doc import document, read_status
 
-TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| delayed phase | at least 1, at most 4 | 4.14 | ns | ss_cold temp=85.0 | 4.14 | 4.14 | missed on the schematic |
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+TABLE = (CASES / "crossings_table.md").read_text()
 
 
 def make_run(tmp_path, name, table=TABLE):

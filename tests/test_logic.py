@@ -7,11 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import logic  # noqa: E402
 
-BENCH_LOG = """burst 1: int_rst released 0.955 us after en, edge 3
-logic_checks = 4384
-logic_failures = 2
-tb/spandel_ctrl_tb.sv:141: $finish called at 194142016 (1ps)
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+BENCH_LOG = (CASES / "logic_bench.log").read_text()
 
 
 def test_counts_read_from_log():

@@ -7,15 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import flow  # noqa: E402
 
-SESSION_LOG = """[INFO ANT-0002] Found 0 net violations.
-setup_slack = 99.148666
-hold_slack = 0.312430
-slew_violations = 0
-capacitance_violations = 2
-fanout_violations = 0
-antenna_violations = 1
-Startpoint: en (input port)
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+SESSION_LOG = (CASES / "flow_timing_session.log").read_text()
 
 
 def session(setup, hold, violations=0):

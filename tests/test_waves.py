@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -41,12 +42,8 @@ def test_read_wrdata_missing(tmp_path):
         read_wrdata(tmp_path / "none.txt", ["a"])
 
 
-RUSAGE = """Total iterations = 54798
-Transient iterations = 109568
-Transient timepoints = 14114
-Accepted timepoints = 9884
-Rejected timepoints = 4229
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+RUSAGE = (CASES / "ngspice_rusage.log").read_text()
 
 
 def test_run_statistics_reads_rusage():
