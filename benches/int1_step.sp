@@ -25,11 +25,11 @@ xdcm vcm 0 cap_cmim w=20u l=20u
 xdcmi vcmi 0 cap_cmim w=20u l=20u
 
 * the cmfb halves its error every cycle after the release, from about 0.1 V, so the input first
-* balances dac code three (-1/7 of full scale, no charge a cycle) for nine cycles. Full scale then
+* balances dac code three (-1/7 of full scale, no charge a cycle) for ten cycles. Full scale then
 * arrives in the ph2 before the step, against the same code: 8/7 of full scale, the larger step.
-vinp vinps 0 pwl(0 {vdd*6/14} 4172.54n {vdd*6/14} 4173.04n {vdd})
+vinp vinps 0 pwl(0 {vdd*6/14} 4527.65n {vdd*6/14} 4528.15n {vdd})
 rinp vinps vinp 50
-vinn vinns 0 pwl(0 {vdd*8/14} 4172.54n {vdd*8/14} 4173.04n 0)
+vinn vinns 0 pwl(0 {vdd*8/14} 4527.65n {vdd*8/14} 4528.15n 0)
 rinn vinns vinn 50
 vd0 d0 0 {vdd}
 vd1 d1 0 {vdd}
@@ -62,16 +62,16 @@ set num_threads=1
 * floating plates need a dc path for the operating point
 option rshunt=1e10
 save v(outp) v(outn) v(ph2) v(vdd) v(vcm)
-tran 1n 4626.4n 4200n
+tran 1n 4981.5n 4555n
 let half = v(vdd)[0]/2
 let y = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2 - v(vcm)
 
-* the step's ph2, in the thirteenth cycle
+* the step's ph2, in the fourteenth cycle
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(ph2)=$&half rise=1 td=4316n
-meas tran t_fall when v(ph2)=$&half fall=1 td=4316n
+meas tran t_rise when v(ph2)=$&half rise=1 td=4671n
+meas tran t_fall when v(ph2)=$&half fall=1 td=4671n
 if t_rise < 0
   echo "error: no ph2 rise in the step cycle"
   quit 1
@@ -85,7 +85,7 @@ let t_end = t_fall - 1n
 * output common mode at the end of the ph2 before the step against the end of the step's ph2;
 * the hold network in ph1 sits elsewhere, so both are taken in ph2
 let t_before = -1
-meas tran t_before when v(ph2)=$&half fall=1 td=4200n
+meas tran t_before when v(ph2)=$&half fall=1 td=4555n
 if t_before > t_rise
   echo "error: no ph2 fall before the step"
   quit 1
