@@ -8,6 +8,7 @@ from bisect import bisect_right
 from dataclasses import dataclass, field, fields, replace
 
 import numpy as np
+from scipy import signal
 
 BOLTZMANN = 1.380649e-23
 LEVELS = 7
@@ -19,6 +20,8 @@ TERMS = frozenset({
     "ktc", "ota1_noise", "ota2_noise",
 })
 NOISE_TERMS = frozenset({"ktc", "ota1_noise", "ota2_noise"})
+# the per-cycle noise sequences, each drawn from its own child of the loop's seed
+STREAMS = ("ktc1", "ktc2", "sum1", "hold1", "sum2")
 
 
 @dataclass
@@ -69,8 +72,43 @@ class Parameters:
                             ("ota2", self.ota2_noise)):
             if noise is not None:
                 frequency, density = noise
-                lines.append(f"{name}_noise_uv = {np.sqrt(np.trapezoid(density, frequency)) * 1e6:.2f}")
+                lines.append(f"{name}_noise_uv = {np.sqrt(variance(noise)) * 1e6:.2f}")
         return "\n".join(lines)
+
+
+def spectrum_table(noise):
+    source, density = (np.asarray(x, dtype=float) for x in noise)
+    if source.ndim != 1 or source.shape != density.shape or len(source) < 2:
+        raise ValueError("a noise spectrum is two tables of equal length")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(density))):
+        raise ValueError("the noise spectrum holds values that are not finite")
+    if source[0] <= 0 or np.any(np.diff(source) <= 0) or np.any(density <= 0):
+        raise ValueError("the noise spectrum must rise in frequency from above zero, with a positive density")
+    return source, density
+
+
+def variance(noise, low=None):
+    """Integral of a one-sided density (V^2/Hz) from low, by default its first frequency, to the
+    top of its table. Between points the density is a power law, as fold interpolates it."""
+    source, density = spectrum_table(noise)
+    if low is not None:
+        if not source[0] <= low < source[-1]:
+            raise ValueError("the lower limit lies outside the noise spectrum")
+        above = source > low
+        density = np.concatenate([[log_interpolate(low, source, density)], density[above]])
+        source = np.concatenate([[low], source[above]])
+    ratio = source[1:] / source[:-1]
+    exponent = np.log(density[1:] / density[:-1]) / np.log(ratio) + 1
+    # an exponent of zero is a 1/f piece, whose integral is a logarithm
+    flat = np.abs(exponent) < 1e-9
+    safe = np.where(flat, 1.0, exponent)
+    pieces = density[:-1] * source[:-1] * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
+    return float(np.sum(pieces))
+
+
+def log_interpolate(frequency, source, density):
+    """Density at frequency, a straight line in log-log between points and flat below the table."""
+    return np.exp(np.interp(np.log(np.maximum(frequency, source[0])), np.log(source), np.log(density)))
 
 
 def fold(noise, rate, frequency):
@@ -78,20 +116,17 @@ def fold(noise, rate, frequency):
 
     The first image (rate - f) is added as it stands. Everything above rate is taken as spread
     evenly over the band, which holds for a spectrum that is smooth over one clock interval, so
-    the sampled variance equals the continuous one."""
-    source, density = (np.asarray(x, dtype=float) for x in noise)
+    the sampled variance equals the continuous one. The table is taken as the whole spectrum, so a
+    measured one must reach where its density is negligible or carry its tail."""
+    source, density = spectrum_table(noise)
+    frequency = np.asarray(frequency, dtype=float)
     if np.any(frequency < 0) or np.any(frequency > rate / 2 * (1 + 1e-9)):
         raise ValueError("baseband frequencies must lie between 0 and half the sample rate")
     if source[-1] < 2 * rate:
         raise ValueError("the noise spectrum must reach beyond twice the sample rate")
-
-    def at(f):
-        return np.exp(np.interp(np.log(np.maximum(f, source[0])), np.log(source), np.log(density)))
-
-    above = source >= rate
-    tail = np.trapezoid(density[above], source[above]) + np.interp(rate, source, density) * (
-        source[above][0] - rate)
-    return at(frequency) + at(rate - frequency) + tail / (rate / 2)
+    above = variance((source, density), low=rate)
+    return (log_interpolate(frequency, source, density) + log_interpolate(rate - frequency, source, density)
+            + above / (rate / 2))
 
 
 def sampled_noise(noise, count, rng, rate=CLOCK):
@@ -196,26 +231,29 @@ class Loop:
                 dac1[pointer, code] = np.sum(np.where(selected, unit1, -unit1))
         return dac1 * p.vdd, dac2 * p.vdd
 
-    def ktc_rms(self, cs, cd):
-        """kT/C of ph1 at an integrator's input (V rms): Cs and the DAC units are reset through
-        switches on both sides, 2 kT (Cs + Cd)/Cs^2 differential. The ph2 share, switches and OTA
-        together, is in the noise spectra."""
+    def ktc_rms(self, reset, cs):
+        """kT/C of ph1 at an integrator's input (V rms): the capacitance reset (in Cu) is sampled
+        through switches on both sides, 2 kT reset/Cs^2 differential."""
         p = self.parameters
-        return np.sqrt(2 * BOLTZMANN * p.temperature * (cs + cd) / (cs ** 2 * p.cu))
+        if reset < 0 or cs <= 0 or p.cu <= 0 or p.temperature < 0:
+            raise ValueError("kT/C needs positive capacitances and a temperature of at least 0 K")
+        return np.sqrt(2 * BOLTZMANN * p.temperature * reset / (cs ** 2 * p.cu))
 
     def noise(self, count):
         """Per-cycle noise: kT/C at each input, the noise that ph2 leaves across Cs and the DAC units
         of each integrator (the OTAs and the ph2 switches), and the noise that int2 samples from
         OTA1 in ph1."""
         p = self.parameters
-        rng = np.random.default_rng(self.seed)
-        draws = {name: rng.standard_normal(count) for name in ("ktc1", "ktc2")}
-        zero = np.zeros(count)
-        sequences = {name: zero for name in ("ktc1", "ktc2", "sum1", "hold1", "sum2")}
+        # a stream is drawn the same whichever terms are on, so each term alone sees the draw
+        # that it has with every term on
+        children = np.random.SeedSequence(self.seed).spawn(len(STREAMS))
+        streams = {name: np.random.default_rng(child) for name, child in zip(STREAMS, children)}
+        sequences = {name: np.zeros(count) for name in STREAMS}
         if self.uses("ktc"):
-            sequences["ktc1"] = draws["ktc1"] * self.ktc_rms(p.cs1, LEVELS)
-            sequences["ktc2"] = draws["ktc2"] * self.ktc_rms(p.cs2, LEVELS)
-        streams = {name: np.random.default_rng([self.seed, k]) for k, name in enumerate(("sum1", "hold1", "sum2"))}
+            sequences["ktc1"] = streams["ktc1"].standard_normal(count) * self.ktc_rms(p.cs1 + LEVELS, p.cs1)
+            # int2's Cs2 is sampled in ph1 through the switches of the ph1 noise spectrum, which
+            # holds their kT/C with OTA1's noise in one network, so ktc2 counts DAC2's units alone
+            sequences["ktc2"] = streams["ktc2"].standard_normal(count) * self.ktc_rms(LEVELS, p.cs2)
         if self.uses("ota1_noise", p.ota1_noise):
             sequences["sum1"] = sampled_noise(p.ota1_noise, count, streams["sum1"])
         if self.uses("ota1_noise", p.ota1_hold_noise):
@@ -307,26 +345,27 @@ def band_powers(codes, cycles_per_period, band_bins):
     2 bins of leakage on each side of the tone and the first 3 bins left out), in units where a
     full-scale sine has power 1/2."""
     values = code_value(codes)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("need a one-dimensional record of finite codes")
     n = len(values)
-    if n % cycles_per_period and n // cycles_per_period < 2:
-        raise ValueError("record is too short for the tone")
-    window = np.hanning(n)
-    spectrum = np.abs(np.fft.rfft((values - np.mean(values)) * window)) ** 2
-    spectrum *= 2 / (n * np.sum(window ** 2))
+    if n < 2 * band_bins + 2 or n / cycles_per_period < 2:
+        raise ValueError("record is too short for the band or the tone")
+    # fs = n puts the bins one apart, so each bin holds its power
+    _, spectrum = signal.periodogram(values, fs=n, window="hann", detrend="constant")
     tone = int(round(n / cycles_per_period))
     if not 3 < tone < band_bins - 3:
         raise ValueError("tone lies outside the band")
-    signal = np.sum(spectrum[tone - 2:tone + 3])
-    in_band = np.sum(spectrum[3:band_bins + 1]) - signal
+    power = np.sum(spectrum[tone - 2:tone + 3])
+    in_band = np.sum(spectrum[3:band_bins + 1]) - power
     if in_band <= 0:
         raise ValueError("no noise in band: record too short or constant")
-    return float(signal), float(in_band)
+    return float(power), float(in_band)
 
 
-def sndr_db(codes, cycles_per_period, band_bins, harmonics=True):
+def sndr_db(codes, cycles_per_period, band_bins):
     """SNDR of a coherent sine in the first band_bins bins."""
-    signal, in_band = band_powers(codes, cycles_per_period, band_bins)
-    return float(10 * np.log10(signal / in_band))
+    power, in_band = band_powers(codes, cycles_per_period, band_bins)
+    return float(10 * np.log10(power / in_band))
 
 
 def in_band_power(codes, cycles_per_period, band_bins):

@@ -136,9 +136,9 @@ def test_ota_offset_shifts_the_mean_code():
 def test_ktc_follows_capacitance_and_temperature():
     loop = Loop(Parameters(cu=200e-15, temperature=300.0))
     expected = np.sqrt(2 * BOLTZMANN * 300.0 * 14 / (49 * 200e-15))
-    assert loop.ktc_rms(7.0, 7.0) == pytest.approx(expected)
-    hot = Loop(Parameters(cu=200e-15, temperature=400.0)).ktc_rms(7.0, 7.0)
-    small = Loop(Parameters(cu=100e-15, temperature=300.0)).ktc_rms(7.0, 7.0)
+    assert loop.ktc_rms(14.0, 7.0) == pytest.approx(expected)
+    hot = Loop(Parameters(cu=200e-15, temperature=400.0)).ktc_rms(14.0, 7.0)
+    small = Loop(Parameters(cu=100e-15, temperature=300.0)).ktc_rms(14.0, 7.0)
     assert hot == pytest.approx(expected * np.sqrt(4 / 3))
     assert small == pytest.approx(expected * np.sqrt(2))
 
