@@ -32,6 +32,9 @@ EXTENSION = 120e-9
 # (input in units of vdd/7 differential, dac code) for the cycles after the reset cycle, which runs
 # at the normal phase widths: steps of -5 and +9 units of vdd/36
 STEP_CYCLES = [(0, 6), (2, 0)]
+# the noise tail above the sweep's top must fall at least this fast, and is carried this far
+TAIL_SLOPE = -1.5
+TAIL_DECADES = 4
 
 
 # dac units
@@ -90,6 +93,10 @@ def threshold_errors(log_text):
     return np.array([found[k] for k in range(1, UNITS + 1)])
 
 
+def template(name):
+    return (ROOT / "benches" / name).read_text()
+
+
 def quantizer_deck(header, netlist, passes=None):
     """The quantizer bench as a standalone deck on this sample's header and netlist, its search
     cut to passes halvings if given."""
@@ -100,7 +107,7 @@ def quantizer_deck(header, netlist, passes=None):
         if text.count(search) != 1:
             raise ValueError("the quantizer bench's search loop has changed; the model cannot shorten it")
         text = text.replace(search, f"while pass lt {passes}")
-    return f"* quantizer thresholds for the loop model\n.include {header}\n.include {netlist}\n{text}\n"
+    return template("model_quantizer.sp.in").format(header=header, netlist=netlist, bench=text)
 
 
 # static curves of both otas
@@ -108,27 +115,8 @@ def quantizer_deck(header, netlist, passes=None):
 def curve_deck(header, netlist):
     """The ota_swing bench's circuit with a sweep that writes each OTA's input against its output."""
     text = (ROOT / "benches" / "ota_swing.sp").read_text().replace("$ROOT", str(ROOT))
-    circuit = text.splitlines()[1:]
-    circuit = "\n".join(circuit).split(".control")[0]
-    return f"""* static input-voltage curves of ota1 and ota2 for the loop model
-.include {header}
-.include {netlist}
-{circuit}
-* the operating point fails at ss_cold without a start for the bias nodes
-.nodeset v(ibias1)=0.45 v(ibias2)=0.45
-
-.control
-set num_threads=1
-option rshunt=1e10
-set wr_singlescale
-* as in the swing bench, each sweep starts at mid-range, where the operating point is found
-dc vofs 0 1.2 0.01
-wrdata curves_up.txt v(xint1.sumn)-v(xint1.sump) v(outp1)-v(outn1) v(xint2.sumn)-v(xint2.sump) v(outp2)-v(outn2)
-dc vofs 0 -1.2 -0.01
-wrdata curves_down.txt v(xint1.sumn)-v(xint1.sump) v(outp1)-v(outn1) v(xint2.sumn)-v(xint2.sump) v(outp2)-v(outn2)
-.endc
-.end
-"""
+    circuit = "\n".join(text.splitlines()[1:]).split(".control")[0]
+    return template("model_curves.sp.in").format(header=header, netlist=netlist, circuit=circuit)
 
 
 def read_curves(*paths):
@@ -251,49 +239,11 @@ def step_deck(header, netlist, vdd):
             f'echo "step{cycle}_v = $&step"',
             f'echo "settled{cycle} = $&settled"',
         ]
-    return f"""* int1 step response for the loop model: one normal cycle, then ph2 held {EXTENSION * 1e9:g} ns longer
-.include {header}
-.include {netlist}
-.include {ROOT}/top/int1.spice
-
-vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-ibias vbias ibias 10u
-ven en 0 {vdd}
-
-vclk clks 0 {pwl(clock)}
-rclk clks clk 50
-xclk clk en ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat latb clk_logic vdd 0 clkgen
-
-vrst rst 0 pwl(0 {vdd} {release:.6e} {vdd} {release + edge:.6e} 0)
-vrstb rstb 0 pwl(0 0 {release:.6e} 0 {release + edge:.6e} {vdd})
-
-vvcm vcm_s 0 {vdd / 2}
-rvcm vcm_s vcm 500
-vvcmi vcmi_s 0 {vdd / 4}
-rvcmi vcmi_s vcmi 500
-xdcm vcm 0 cap_cmim w=20u l=20u
-xdcmi vcmi 0 cap_cmim w=20u l=20u
-
-{chr(10).join(sources)}
-
-xint vinp vinn outp outn vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias en vdd 0 int1
-
-* next stage: the sampling branch of int2 on each output
-{next_stage_load('outp', 'outn')}
-
-.control
-set num_threads=1
-option rshunt=1e10
-save v(outp) v(outn) v(ph2)
-tran 5n {stop:.6e}
-let half = {vdd / 2}
-let y = v(outp) - v(outn)
-{chr(10).join(measures)}
-rusage all
-.endc
-.end
-"""
+    return template("model_step.sp.in").format(
+        header=header, netlist=netlist, root=ROOT, vdd=vdd, vcm=vdd / 2, vcmi=vdd / 4,
+        extension_ns=EXTENSION * 1e9, clock=pwl(clock), release=release, release_end=release + edge,
+        sources="\n".join(sources), load=next_stage_load("outp", "outn"), stop=stop,
+        measures="\n".join(measures))
 
 
 STEP = re.compile(r"^\s*(step|settled)(\d)(?:_v)?\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -321,120 +271,41 @@ def settling_table(log_text):
 def noise_deck(header, netlist, vdd):
     """Both integrators with their switches held: the noise across int2's sampling capacitors in
     the ph1 network, and across each integrator's own sampling capacitor in the ph2 network."""
-    return f"""* ota noise in the integrating networks for the loop model
-.include {header}
-.include {netlist}
-.include {ROOT}/top/int1.spice
-.include {ROOT}/top/int2.spice
-
-vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-ibias1 vbias ibias1 10u
-ibias2 vbias ibias2 5u
-ven en 0 {vdd}
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-
-vvcm vcm_s 0 {vdd / 2}
-rvcm vcm_s vcm 500
-vvcmi vcmi_s 0 {vdd / 4}
-rvcmi vcmi_s vcmi 500
-xdcm vcm 0 cap_cmim w=20u l=20u
-xdcmi vcmi 0 cap_cmim w=20u l=20u
-
-vin vin 0 dc {vdd / 2} ac 1
-rinp1 vin vinp1 50
-rinn1 vcm vinn1 50
-rinp2 vcm vinp2 50
-rinn2 vcm vinn2 50
-
-vd0 d0 0 {vdd}
-vd1 d1 0 {vdd}
-vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-
-vph1 ph1 0 {vdd}
-vph1b ph1b 0 0
-vph1d ph1d 0 {vdd}
-vph1db ph1db 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {vdd}
-vph2d ph2d 0 0
-vph2db ph2db 0 {vdd}
-
-xint1 vinp1 vinn1 outp1 outn1 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias1 en vdd 0 int1
-xint2 vinp2 vinn2 outp2 outn2 vcm vcmi d0 d1 d2 d3 d4 d5 d6 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ibias2 en vdd 0 int2
-
-* int1 load: the sampling branch of int2
-{next_stage_load('outp1', 'outn1')}
-
-* noiseless probes of the voltage across each sampling capacitor, whose charge is what a phase
-* leaves behind. A pin voltage alone carries the switches' noise far above any bandwidth that
-* moves charge, and the voltage across cf also integrates the input pair's gate current noise,
-* which the loop takes as a tiny input current.
-ecsp1 csp1 0 xint1.topp xint1.botp 1
-ecsn1 csn1 0 xint1.topn xint1.botn 1
-ecsp2 csp2 0 xint2.topp xint2.botp 1
-ecsn2 csn2 0 xint2.topn xint2.botn 1
-eloadp loadp 0 loadtp loadbp 1
-eloadn loadn 0 loadtn loadbn 1
-
-* dc paths as in the loop-gain benches; 1e9 H keeps them open down to a few hertz, below the band
-bsump1 shiftp1 0 v = v(outp1) - v(vcm) + v(vcmi)
-bsumn1 shiftn1 0 v = v(outn1) - v(vcm) + v(vcmi)
-lsump1 shiftp1 xint1.sump 1e9
-lsumn1 shiftn1 xint1.sumn 1e9
-bcmc1 shiftc1 0 v = (v(outp1) + v(outn1))/2 - v(vcm) + v(ibias1)
-lcmc1 shiftc1 xint1.xota.cmc 1e9
-bsump2 shiftp2 0 v = v(outp2) - v(vcm) + v(vcmi)
-bsumn2 shiftn2 0 v = v(outn2) - v(vcm) + v(vcmi)
-lsump2 shiftp2 xint2.sump 1e9
-lsumn2 shiftn2 xint2.sumn 1e9
-bcmc2 shiftc2 0 v = (v(outp2) + v(outn2))/2 - v(vcm) + v(ibias2)
-lcmc2 shiftc2 xint2.xota.cmc 1e9
-
-.nodeset v(outp1)={vdd / 2} v(outn1)={vdd / 2} v(outp2)={vdd / 2} v(outn2)={vdd / 2}
-.nodeset v(xint1.sump)={vdd / 4} v(xint1.sumn)={vdd / 4} v(xint2.sump)={vdd / 4} v(xint2.sumn)={vdd / 4}
-.nodeset v(ibias1)=0.45 v(ibias2)=0.45
-
-.control
-set num_threads=1
-option rshunt=1e10
-set wr_singlescale
-noise v(loadp,loadn) vin dec 10 10 10g
-setplot noise1
-wrdata noise_hold1.txt onoise_spectrum
-alter vph1 dc = 0
-alter vph1d dc = 0
-alter vph1b dc = {vdd}
-alter vph1db dc = {vdd}
-alter vph2 dc = {vdd}
-alter vph2d dc = {vdd}
-alter vph2b dc = 0
-alter vph2db dc = 0
-noise v(csp1,csn1) vin dec 10 10 10g
-setplot noise3
-wrdata noise_sum1.txt onoise_spectrum
-noise v(csp2,csn2) vin dec 10 10 10g
-setplot noise5
-wrdata noise_sum2.txt onoise_spectrum
-.endc
-.end
-"""
+    return template("model_noise.sp.in").format(
+        header=header, netlist=netlist, root=ROOT, vdd=vdd, vcm=vdd / 2, vcmi=vdd / 4,
+        load=next_stage_load("outp1", "outn1"))
 
 
 def read_noise(path):
-    """Frequency (Hz) and one-sided noise density (V^2/Hz) of an ngspice noise spectrum."""
+    """Frequency (Hz) and one-sided noise density (V^2/Hz) of an ngspice noise spectrum, with the
+    tail above the sweep's top added."""
     table = np.loadtxt(path, ndmin=2)
     if table.shape[1] != 2 or len(table) < 50:
         raise ValueError(f"{path}: expected a noise spectrum of two columns, found {table.shape}")
     frequency, density = table[:, 0], table[:, 1]
     if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise ValueError(f"{path}: the noise spectrum is not a rising, finite, positive table")
-    return frequency, density ** 2
+    try:
+        return with_tail(frequency, density ** 2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def with_tail(frequency, density):
+    """The spectrum carried on above its top as the power law of its last decade, out to
+    TAIL_DECADES decades further, where what is left is negligible."""
+    top = frequency[-1]
+    decade = np.flatnonzero(frequency >= top / 10 * (1 - 1e-9))
+    if frequency[0] > top / 10 * (1 + 1e-9) or len(decade) < 3:
+        raise ValueError("the spectrum needs a full decade of points below its top")
+    first = decade[0]
+    slope = np.log(density[-1] / density[first]) / np.log(top / frequency[first])
+    if slope > TAIL_SLOPE:
+        raise ValueError(f"the density falls as f^{slope:.2f} at the top of the sweep, too slowly "
+                         f"for its tail to be added (f^{TAIL_SLOPE:g} at most)")
+    extra = top * 10.0 ** np.arange(1, TAIL_DECADES + 1)
+    return (np.concatenate([frequency, extra]),
+            np.concatenate([density, density[-1] * (extra / top) ** slope]))
 
 
 # all blocks of one sample

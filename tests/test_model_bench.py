@@ -104,10 +104,10 @@ def test_monotonic_part_rejects_a_flat_sweep():
 def test_read_noise_squares_the_density(tmp_path):
     frequency = np.logspace(1, 9, 81)
     path = tmp_path / "noise.txt"
-    np.savetxt(path, np.column_stack([frequency, np.full(81, 3e-9)]))
+    np.savetxt(path, np.column_stack([frequency, 3e-9 * 1e3 / np.maximum(frequency, 1e3)]))
     read_frequency, density = read_noise(path)
     assert density[0] == pytest.approx(9e-18)
-    assert read_frequency[-1] == pytest.approx(1e9)
+    assert read_frequency[80] == pytest.approx(1e9)
 
 
 @pytest.mark.parametrize("rows", [
