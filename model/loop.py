@@ -321,7 +321,10 @@ class Loop:
 
 def code_value(codes):
     """Code k as a fraction of full scale, (2k - 7)/7."""
-    return (2.0 * np.asarray(codes) - LEVELS) / LEVELS
+    codes = np.asarray(codes, dtype=float)
+    if not np.all(np.isfinite(codes)) or np.any((codes < 0) | (codes > LEVELS)):
+        raise ValueError("codes must lie from 0 to 7")
+    return (2.0 * codes - LEVELS) / LEVELS
 
 
 def triangle_weights(count=96):
@@ -345,8 +348,8 @@ def band_powers(codes, cycles_per_period, band_bins):
     2 bins of leakage on each side of the tone and the first 3 bins left out), in units where a
     full-scale sine has power 1/2."""
     values = code_value(codes)
-    if values.ndim != 1 or not np.all(np.isfinite(values)):
-        raise ValueError("need a one-dimensional record of finite codes")
+    if values.ndim != 1 or np.ptp(values) == 0:
+        raise ValueError("need a one-dimensional record of codes that are not all equal")
     n = len(values)
     if n < 2 * band_bins + 2 or n / cycles_per_period < 2:
         raise ValueError("record is too short for the band or the tone")
