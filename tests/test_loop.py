@@ -1,12 +1,29 @@
 import numpy as np
 import pytest
 
-from loop import Loop, code_value, sndr_db, triangle_weights, weighted_mean
+from loop import Loop, band_powers, code_value, in_band_power, sndr_db, triangle_weights, weighted_mean
+
+N = 2 ** 14
+BAND = N // 128
+
+
+def two_tones(first, second, bins=(31, 97)):
+    """Codes holding a sine of amplitude first at bins[0] and second at bins[1], in full scale."""
+    index = np.arange(N)
+    values = first * np.sin(2 * np.pi * bins[0] * index / N) + second * np.sin(2 * np.pi * bins[1] * index / N)
+    return (values * 7 + 7) / 2
 
 
 def test_code_values_span_full_scale():
     assert code_value([0, 7]).tolist() == [-1.0, 1.0]
     assert code_value([4])[0] == pytest.approx(1 / 7)
+    assert code_value([3.5])[0] == 0.0
+
+
+@pytest.mark.parametrize("bad", [[-1], [7.5], [np.nan], [2, np.inf]])
+def test_code_values_reject_codes_out_of_range(bad):
+    with pytest.raises(ValueError):
+        code_value(bad)
 
 
 def test_triangle_weights_of_96():
@@ -24,18 +41,77 @@ def test_weighted_mean_known_answer():
     assert weighted_mean([3, 4] * 48) == pytest.approx(0.0)
 
 
+def test_weighted_mean_of_a_ramp_in_both_orders():
+    # 1 to 6 in 16 codes each: the triangle weighs both halves alike, so the mean is the middle
+    ramp = np.repeat(np.arange(1, 7), 16)
+    assert weighted_mean(ramp) == pytest.approx(0.0, abs=1e-12)
+    assert weighted_mean(ramp[::-1]) == pytest.approx(0.0, abs=1e-12)
+    tilted = np.array([7] * 24 + [0] * 72)
+    assert weighted_mean(tilted) == pytest.approx(weighted_mean(tilted[::-1]))
+    assert weighted_mean(tilted) == pytest.approx(-1 + 2 * 300 / 2352)
+
+
 def test_weighted_mean_is_not_a_plain_mean():
     codes = np.array([7] * 48 + [0] * 48)
     assert weighted_mean(codes) == pytest.approx(0.0)
     tilted = np.array([7] * 24 + [0] * 72)
-    assert weighted_mean(tilted) < np.mean(code_value(tilted)) + 0.3
     assert weighted_mean(tilted) != pytest.approx(np.mean(code_value(tilted)))
 
 
-@pytest.mark.parametrize("bad", [[], [3], [8, 1], [-1, 2], [1.5, 2]])
+@pytest.mark.parametrize("bad", [[], [3], [8, 1], [-1, 2], [1.5, 2], [[1, 2], [3, 4]]])
 def test_weighted_mean_rejects_garbled_codes(bad):
     with pytest.raises(ValueError):
         weighted_mean(bad)
+
+
+def test_band_powers_of_two_known_tones():
+    # a coherent tone in a periodic Hann window keeps its power in three bins
+    codes = two_tones(0.5, 0.01)
+    power, in_band = band_powers(codes, N / 31, BAND)
+    assert power == pytest.approx(0.5 ** 2 / 2, rel=1e-9)
+    assert in_band == pytest.approx(0.01 ** 2 / 2, rel=1e-6)
+    assert in_band_power(codes, N / 31, BAND) == pytest.approx(0.01 ** 2, rel=1e-6)
+    assert sndr_db(codes, N / 31, BAND) == pytest.approx(20 * np.log10(50), abs=1e-6)
+
+
+def test_band_powers_take_the_tone_they_are_given():
+    codes = two_tones(0.5, 0.01)
+    power, in_band = band_powers(codes, N / 97, BAND)
+    assert power == pytest.approx(0.01 ** 2 / 2, rel=1e-6)
+    assert in_band == pytest.approx(0.5 ** 2 / 2, rel=1e-9)
+
+
+def test_band_powers_leave_out_what_lies_above_the_band():
+    codes = two_tones(0.5, 0.3, bins=(31, BAND + 40))
+    codes += 1e-4 * np.sin(2 * np.pi * 60 * np.arange(N) / N)
+    _, in_band = band_powers(codes, N / 31, BAND)
+    assert in_band == pytest.approx((1e-4 * 2 / 7) ** 2 / 2, rel=1e-3)
+
+
+def test_sndr_of_a_known_sine_plus_noise():
+    rng = np.random.default_rng(3)
+    sine = 0.5 * np.sin(2 * np.pi * 31 * np.arange(N) / N)
+    # white noise of rms r spreads evenly; in-band share is band/(n/2)
+    values = sine + rng.normal(0, 1e-3, N)
+    codes = (values * 7 + 7) / 2
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (1e-6 * BAND / (N / 2)))
+    assert sndr_db(codes, N / 31, BAND) == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_rejects_tone_outside_band():
+    with pytest.raises(ValueError):
+        sndr_db(np.zeros(1024) + 3, 2.0, 8)
+
+
+@pytest.mark.parametrize("codes", [
+    np.full(N, 3.0),
+    np.where(np.arange(N) == 100, np.nan, two_tones(0.5, 0.01)),
+    two_tones(0.5, 0.01)[:200],
+    two_tones(0.5, 0.01).reshape(2, -1),
+], ids=["constant", "nan", "short", "two_dimensional"])
+def test_band_powers_reject_garbled_records(codes):
+    with pytest.raises(ValueError):
+        band_powers(codes, N / 31, BAND)
 
 
 @pytest.mark.parametrize("level", [-0.5, 0.05, 0.5])
@@ -54,28 +130,8 @@ def test_input_sign_and_scale():
 
 
 def test_ideal_loop_sndr_and_rotation():
-    n = 2 ** 14
-    signal = 0.6 * np.sin(2 * np.pi * 13 * np.arange(n) / n)
+    signal = 0.6 * np.sin(2 * np.pi * 13 * np.arange(N) / N)
     mismatch = 1 + 0.01 * np.array([1, -1, 0.5, -0.5, 0.2, -0.2, 0.0])
     rotated, _, _ = Loop(dac1_units=mismatch, rotate=True).run(signal)
     plain, _, _ = Loop(dac1_units=mismatch, rotate=False).run(signal)
-    band = n // 128
-    assert sndr_db(rotated, n / 13, band) > sndr_db(plain, n / 13, band) + 6
-
-
-def test_sndr_of_a_known_sine_plus_noise():
-    n = 2 ** 14
-    rng = np.random.default_rng(3)
-    sine = 0.5 * np.sin(2 * np.pi * 31 * np.arange(n) / n)
-    # white noise of rms r spreads evenly; in-band share is band/(n/2)
-    values = sine + rng.normal(0, 1e-3, n)
-    codes = (values * 7 + 7) / 2
-    band = n // 128
-    expected = 10 * np.log10((0.5 ** 2 / 2) / (1e-6 * band / (n / 2)))
-    measured = sndr_db(codes, n / 31, band)
-    assert measured == pytest.approx(expected, abs=1.0)
-
-
-def test_sndr_rejects_tone_outside_band():
-    with pytest.raises(ValueError):
-        sndr_db(np.zeros(1024) + 3, 2.0, 8)
+    assert sndr_db(rotated, N / 13, BAND) > sndr_db(plain, N / 13, BAND) + 6
