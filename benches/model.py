@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from loop import NOISE_TERMS, TERMS, Loop, Parameters, in_band_power, sndr_db  # noqa: E402
+from loop import NOISE_TERMS, TERMS, Loop, Parameters, in_band_power, sndr_db, variance  # noqa: E402
 from waves import run_ngspice  # noqa: E402
 
 CYCLES = 2 ** 16
@@ -32,9 +32,11 @@ EXTENSION = 120e-9
 # (input in units of vdd/7 differential, dac code) for the cycles after the reset cycle, which runs
 # at the normal phase widths: steps of -5 and +9 units of vdd/36
 STEP_CYCLES = [(0, 6), (2, 0)]
-# the noise tail above the sweep's top must fall at least this fast, and is carried this far
-TAIL_SLOPE = -1.5
-TAIL_DECADES = 4
+# the noise tail above the sweep's top must fall at least this fast, is carried this far, and may
+# hold at most this share of the variance, so the sweep must reach where the density is small
+TAIL_SLOPE = -1.2
+TAIL_DECADES = 6
+TAIL_SHARE = 0.03
 
 
 # dac units
@@ -293,7 +295,8 @@ def read_noise(path):
 
 def with_tail(frequency, density):
     """The spectrum carried on above its top as the power law of its last decade, out to
-    TAIL_DECADES decades further, where what is left is negligible."""
+    TAIL_DECADES decades further, where what is left is negligible. The slope of the whole decade
+    is taken because the spectra still steepen there, so the tail errs high."""
     top = frequency[-1]
     decade = np.flatnonzero(frequency >= top / 10 * (1 - 1e-9))
     if frequency[0] > top / 10 * (1 + 1e-9) or len(decade) < 3:
@@ -304,8 +307,12 @@ def with_tail(frequency, density):
         raise ValueError(f"the density falls as f^{slope:.2f} at the top of the sweep, too slowly "
                          f"for its tail to be added (f^{TAIL_SLOPE:g} at most)")
     extra = top * 10.0 ** np.arange(1, TAIL_DECADES + 1)
-    return (np.concatenate([frequency, extra]),
-            np.concatenate([density, density[-1] * (extra / top) ** slope]))
+    whole = (np.concatenate([frequency, extra]), np.concatenate([density, density[-1] * (extra / top) ** slope]))
+    share = 1 - variance((frequency, density)) / variance(whole)
+    if share > TAIL_SHARE:
+        raise ValueError(f"the tail above the sweep holds {share:.1%} of the variance, more than "
+                         f"{TAIL_SHARE:.0%}: the sweep stops too early")
+    return whole
 
 
 # all blocks of one sample
