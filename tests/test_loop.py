@@ -88,6 +88,16 @@ def test_band_powers_leave_out_what_lies_above_the_band():
     assert in_band == pytest.approx((1e-4 * 2 / 7) ** 2 / 2, rel=1e-3)
 
 
+# the periodic Hann window spreads a coherent tone as 1/6, 2/3 and 1/6 of its power over three bins
+@pytest.mark.parametrize("bin_, share", [(1, 0), (2, 1 / 6), (3, 5 / 6), (4, 1), (BAND, 5 / 6), (BAND + 1, 1 / 6),
+                                         (BAND + 2, 0)])
+def test_band_edges(bin_, share):
+    codes = two_tones(0.5, 0.3, bins=(31, BAND + 40))
+    codes += 0.01 * np.sin(2 * np.pi * bin_ * np.arange(N) / N) + 0.001 * np.sin(2 * np.pi * 60 * np.arange(N) / N)
+    _, in_band = band_powers(codes, N / 31, BAND)
+    assert in_band == pytest.approx((share * 0.01 ** 2 + 0.001 ** 2) * (2 / 7) ** 2 / 2, rel=1e-6)
+
+
 def test_sndr_of_a_known_sine_plus_noise():
     rng = np.random.default_rng(3)
     sine = 0.5 * np.sin(2 * np.pi * 31 * np.arange(N) / N)

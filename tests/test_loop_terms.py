@@ -131,7 +131,7 @@ def test_dac_levels_by_hand():
     assert dac1[5][3] == pytest.approx(VDD * ((1.03 + 0.97 + 1.01) - (0.99 + 1.02 + 0.98 + 1.00)))
     assert dac1[0][3] == pytest.approx(VDD * ((1.01 + 0.99 + 1.02) - (0.98 + 1.00 + 1.03 + 0.97)))
     assert dac1[2][7] == pytest.approx(VDD * UNITS1.sum())
-    assert dac2[2] == pytest.approx(VDD * ((0.98 + 1.02) - (1.00 + 1.01 + 0.99 + 1.03 + 0.97)))
+    assert dac2[4] == pytest.approx(VDD * ((0.98 + 1.02 + 1.00 + 1.01) - (0.99 + 1.03 + 0.97)))
     assert dac2[0] == pytest.approx(-VDD * UNITS2.sum())
 
 

@@ -148,13 +148,22 @@ def test_read_noise_adds_the_tail():
     # 9e-18 1e9 (pi/2 - atan(1e-8)) V^2, 0.64 % of it above the sweep
     frequency, density = read_noise(CASES / "noise_pole.txt")
     assert density[0] == pytest.approx(9e-18)
-    assert frequency[100] == pytest.approx(1e11) and frequency[-1] == pytest.approx(1e15)
-    # the last decade's slope carried four decades on
-    assert density[-1] / density[100] == pytest.approx((101 / 10001) ** 4, rel=1e-6)
+    assert frequency[100] == pytest.approx(1e11) and frequency[-1] == pytest.approx(1e17)
+    # the last decade's slope carried six decades on
+    assert density[-1] / density[100] == pytest.approx((101 / 10001) ** 6, rel=1e-6)
     # at ten points a decade the power-law pieces run 0.2 % low about the pole
     total = 9e-18 * 1e9 * (np.pi / 2 - np.arctan(1e-8))
     assert variance((frequency, density)) == pytest.approx(total, rel=3e-3)
     assert variance((frequency[:101], density[:101])) == pytest.approx(total * (1 - 0.0064), rel=3e-3)
+
+
+def test_read_noise_carries_a_slow_tail():
+    # int2's spectrum at ss_cold, sample 4, still falls only as f^-1.5 over its last decade
+    frequency, density = read_noise(CASES / "noise_sum2_ss_cold.txt")
+    slope = np.log(density[-1] / density[100]) / np.log(frequency[-1] / frequency[100])
+    assert slope == pytest.approx(2 * np.log10(9.3827714530e-12 / 5.2473949574e-11), rel=1e-6)
+    share = 1 - variance((frequency[:101], density[:101])) / variance((frequency, density))
+    assert share == pytest.approx(0.0064, abs=0.0005)
 
 
 def test_read_noise_of_a_sample():
@@ -163,7 +172,7 @@ def test_read_noise_of_a_sample():
 
 
 @pytest.mark.parametrize("name", ["noise_nan.txt", "noise_falling_frequency.txt", "noise_short.txt",
-                                  "noise_one_column.txt", "noise_flat_top.txt"])
+                                  "noise_one_column.txt", "noise_flat_top.txt", "noise_pole_to_10g.txt"])
 def test_read_noise_rejects_garbled_tables(name):
     with pytest.raises(ValueError):
         read_noise(CASES / name)
