@@ -44,9 +44,14 @@ full-scale sine). A term that adds nothing measurable alone is printed as below 
 | thresholds | e_k of comparators 1 to 7 in LSB | quantizer: the quantizer bench's bisection, cut to 5 halvings (1/32 LSB) |
 | ota1_curve, ota2_curve | u(y) of each OTA | curves: the ota_swing circuit, hold network, DC offset swept from -1.2 to 1.2 V in 10 mV steps |
 | settling | settled fraction s against step size | step: int1 with clkgen and int2's sampling load, steps of -5 and +9 units of vdd/36 |
-| ktc | 2 kT (Cs + Cd)/(Cs^2 Cu), ph1 sampling of both sides, at the corner's temperature | Cu from the mean DAC1 unit charge |
-| ota1_noise | OTA1 and ph2 switch noise across Cs1, and across int2's sampling capacitors in ph1 | noise: `.noise` of both integrators with their switches held |
+| ktc | 2 kT C/(Cs^2 Cu) of ph1 sampling at the corner's temperature, with C = Cs1 + 7 Cu at int1 and the seven DAC2 units at int2 | Cu from the mean DAC1 unit charge |
+| ota1_noise | OTA1 and ph2 switch noise across Cs1, and OTA1 and int2's ph1 switch noise across int2's sampling capacitors | noise: `.noise` of both integrators with their switches held |
 | ota2_noise | OTA2 and ph2 switch noise across Cs2 | noise |
+
+int2's sampling capacitors are charged in ph1 through switches whose noise is part of the ph1
+spectrum, together with OTA1's. That spectrum is the one source of their kT/C, because the
+simulated network cannot be split into OTA and switch shares. The ktc term therefore counts at
+int2 only the DAC2 units, which the noise deck leaves out.
 
 The step deck holds each measured ph2 for 120 ns beyond its normal width, so that the value at
 the normal end of ph2 and the settled value come from one transient. The normal width is taken
@@ -57,24 +62,43 @@ from the first cycle of the same run, so the fraction follows the corner's own p
 ngspice has no periodic noise analysis and its devices make no noise in transient, so the noise
 terms are an estimate from `.noise`. The integrators are biased as in the loop-gain benches, with
 the switches held in the ph2 network, and the differential noise density is taken across each
-integrator's sampling capacitor (top plate less bottom plate, through noiseless controlled
-sources) from 10 Hz to 10 GHz. The charge that ph2 leaves behind is this voltage times Cs plus the
-DAC units, which takes the DAC units' own switch noise as fully correlated with that of Cs, so it
-errs high. The spectrum holds OTA noise, flicker included, and the ph2 switches' kT/C, and the
-ktc term counts ph1 alone. Neither a summing-node pin nor the voltage across Cf serves here. The
-pin carries the switches' noise far above any bandwidth that moves charge, and the voltage
-across Cf integrates the input pair's gate current noise, which in the modulator is a tiny input
-current that the loop removes. The noise that int2 samples from OTA1 in ph1 is taken across int2's
-sampling capacitors in the ph1 network and added to int2's input.
+integrator's sampling capacitor through noiseless controlled sources. The charge that ph2 leaves
+behind is this voltage times Cs plus the DAC units, which takes the DAC units' own switch noise
+as fully correlated with that of Cs, so it errs high. The spectrum holds OTA noise, flicker
+included, and the ph2 switches' kT/C. Neither a summing-node pin nor the voltage across Cf serves
+here. The pin carries the switches' noise far above any bandwidth that moves charge, and the
+voltage across Cf integrates the input pair's gate current noise, which in the modulator is a
+tiny input current that the loop removes. The noise that int2 samples from OTA1 in ph1 is taken
+across int2's sampling capacitors in the ph1 network and added to int2's input.
+
+The top plate is probed at the inner node of the kit's cap_cmim, behind its 55 mOhm plate
+resistor. Across the pins that resistor adds a white floor of about 42 pV/rtHz, which passes the
+capacitor's own density between 10 and 60 GHz and would keep the spectrum from ever falling off.
+The sweep runs from 10 Hz to 100 GHz, where the density falls as f^-1.5 to f^-2. read_noise
+carries the spectrum on above 100 GHz with the slope of its last decade. Because the spectra
+still steepen there, the tail errs high. It is refused if it falls more slowly than f^-1.2 or
+holds more than 3 % of the variance, which stops a sweep that ends too early. Between points the
+density is integrated as a power law, the same form in which it is interpolated.
 
 The density is folded as a clocked circuit samples it: at each frequency f of the band the
 sampled density is S(f) + S(fs - f), plus everything above fs spread evenly over the band, so the
 sampled variance equals the continuous one and flicker below fs/2 stays where it is. A sequence
-with that spectrum is drawn from the sample's seed and added once per cycle. The ph1 and ph2
-sequences are drawn independently, although in the circuit they share OTA1's low-frequency noise.
-The ph1 one enters int2 only, where int1's gain shapes it, so its share is small either way.
+with that spectrum is added once per cycle. The five sequences (ktc1, ktc2, sum1, hold1, sum2)
+are each drawn from their own child of `np.random.SeedSequence(seed).spawn(5)`, with the sample's
+seed. A term therefore draws the same sequence alone as with every term on, and the terms add in
+power. The ph1 and ph2 sequences are drawn independently, although in the circuit they share
+OTA1's low-frequency noise. The ph1 one enters int2 only, where int1's gain shapes it, so its
+share is small either way.
 
 ## Block simulations and CPU time
+
+Each block deck is filled from a template in benches/ (dac_units.sp.in, model_quantizer.sp.in,
+model_curves.sp.in, model_step.sp.in and model_noise.sp.in) and written to the sample's run
+folder beside its log. The quantizer and curves templates take their circuit from the quantizer
+and ota_swing benches, so both follow those benches. A filled deck runs by itself in its folder
+with the run's start-up file, for example
+`SPICE_USERINIT_DIR=build/model_c_tt/spice ngspice -b noise.sp`, and then rewrites that folder's
+tables.
 
 | deck | devices simulated | CPU, nominal sample at tt |
 |---|---|---|
@@ -86,61 +110,71 @@ The ph1 one enters int2 only, where int1's gain shapes it, so its share is small
 | loop model, 21 runs of 2^16 cycles | | about 5 s |
 
 The deck times come from single runs of each deck at tt while other simulations shared the
-machine. One whole draw took 51 to 92 s of CPU in the model bench runs below, more than the
+machine. One whole draw took 50 to 96 s of CPU in the model bench runs below, more than the
 minute that a draw should stay well under, and the quantizer and step decks take most of it.
 The dc bench runs the same block decks in a subfolder of its run before the whole circuit, and
 its model_mean runs the model with every term on those parameters.
 
 ## Results
 
-The figures below come from the model bench on commit f0e1936, whose OTA has the larger input
-pair and output sources (failures/model-sndr-ota-noise.md), run as
-`signoff sim signoff/spandel.toml model --corner C -j 2` for each corner with its own --out
-folder (build/m2_tt, build/m2_ss_cold, build/m2_ff_hot), ten fixed-seed draws each, extracted OTA
-in the schematic of the rest. The noise terms draw their sequences from the sample's seed.
+Every figure in this section comes from the model, on the parameters of the block simulations
+of the model bench on commit fb38e2f, run as
+`signoff sim signoff/spandel.toml model --corner C -j 2 --out build/model_c_C` for C = tt,
+ss_cold and ff_hot, one corner at a time. Each run holds ten fixed-seed draws of DAC and
+threshold mismatch, with the extracted OTA in the schematic of the rest, and the noise terms
+draw their sequences from the sample's seed.
 
 | corner | sndr, worst draw | sndr, all draws | every noise term off | without ota1_noise | without ktc |
 |---|---|---|---|---|---|
-| tt | 79.23 dB (7) | 79.23 to 80.05 | 89.10 to 90.27 | 86.49 to 87.26 | 82.13 to 82.91 |
-| ss_cold | 79.76 dB (3) | 79.76 to 80.55 | 89.03 to 90.36 | 86.58 to 87.70 | 82.53 to 83.36 |
-| ff_hot | 78.85 dB (8) | 78.85 to 79.97 | 89.54 to 90.51 | 85.93 to 86.97 | 81.71 to 82.67 |
+| tt | 81.36 dB (2) | 81.36 to 82.48 | 89.17 to 90.34 | 86.37 to 87.95 | 81.84 to 83.01 |
+| ss_cold | 81.55 dB (2) | 81.55 to 82.92 | 89.06 to 90.40 | 86.63 to 87.36 | 82.32 to 83.63 |
+| ff_hot | 80.65 dB (2) | 80.65 to 82.00 | 89.19 to 90.79 | 86.36 to 87.16 | 81.70 to 82.83 |
 
-Commit a3c815b builds int1's load in the step and noise decks from int2's own devices in
-top/int2.spice, with its ph2 switches and bottom-plate short, where the decks had held a copy with
-a narrower short. The ten draws at ff_hot then gave 78.95 to 79.81 dB (build/m_ff, `-j 3`), and
-draws 1 and 2 at tt 79.95 and 79.74 dB against 80.05 and 79.95 dB in CI ce48eab.
+The sndr row (78 dB) is met on every draw at every corner, by 2.65 dB at ff_hot. The
+sndr_stretch row (84 dB) is missed at every corner, by 2.64 dB at tt, 2.45 dB at ss_cold and
+3.35 dB at ff_hot. The worst draw is set by the noise sequence of its seed more than by its
+mismatch. Before the noise sequences were drawn independently (finding E1 of the design
+review), the model added int1's kT/C and OTA1's white noise in amplitude, and the worst draws
+read 79.44 dB at tt and 78.95 dB at ff_hot in the CI run of 70af9cd.
 
-The sndr row (78 dB) is met on every draw at every corner, by 0.85 dB at ff_hot. The
-sndr_stretch row (84 dB) is missed at every corner. The worst draw is set by the noise sequence
-of its seed more than by its mismatch, and other seeds move it by a few tenths of a dB.
-
-In-band power that each term adds alone to the quantization floor (-96.1 dBFS), over the ten
-draws, in dBFS. The other terms add nothing measurable alone in these runs.
+In-band power that each term adds alone to the quantization floor (-96.13 dBFS at every
+corner), over the ten draws, in dBFS, largest first. The count in parentheses is the number of
+draws in which the term added nothing measurable. Below about -100 dBFS the figure is mostly the
+scatter of the floor as the term moves the quantization pattern, so those terms are not ranked
+among themselves by their size alone.
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1_noise | -90.2 to -89.0 | -90.7 to -89.6 | -89.6 to -88.5 |
-| ktc | -96.7 to -95.0 | -96.7 to -95.7 | -96.2 to -94.5 |
+| ota1_noise | -89.95 to -88.55 | -90.42 to -89.23 | -89.75 to -88.50 |
+| ktc | -96.79 to -95.20 | -97.46 to -95.48 | -96.05 to -94.94 |
+| dac1_mismatch | -119.78 to -100.48 (5) | -115.31 to -102.49 (2) | -107.01 to -105.37 (7) |
+| ota2_noise | -110.97 to -104.21 (4) | -113.16 to -102.44 (4) | -110.42 to -101.21 (4) |
+| ota2_curve | -106.75 to -105.31 (7) | -107.80 to -104.77 (7) | -119.04 to -101.33 (5) |
+| settling | -118.33 to -103.05 (2) | -110.41 to -105.33 (5) | -117.73 to -103.91 (6) |
+| dac2_mismatch | -111.47 to -103.22 (3) | -118.25 to -103.45 (4) | -115.57 to -103.55 (4) |
+| thresholds | -116.60 to -104.21 (4) | -112.21 to -104.55 (4) | -110.69 to -103.53 (4) |
+| ota1_curve | -110.73 to -104.30 (4) | -115.37 to -103.97 (4) | -117.25 to -104.30 (2) |
 
 The block figures of the same draws:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cu from the DAC1 unit charge | 200.0 fF | 219.8 fF | 179.8 fF |
-| OTA1, OTA2 gain at mid-range (curve slope) | 55.8, 56.6 dB | 56.6, 57.6 dB | 55.6, 56.2 dB |
-| noise across Cs1 in ph2, 10 Hz to 10 GHz | 95.6 uV rms | 79.7 uV rms | 112.9 uV rms |
-| noise across Cs2 in ph2 | 63.4 uV rms | 52.9 uV rms | 73.7 uV rms |
-| CPU of one draw, block decks and model | 64 to 84 s | 68 to 86 s | 55 to 79 s |
+| Cu from the DAC1 unit charge | 199.90 to 200.12 fF | 219.74 to 219.91 fF | 179.71 to 179.88 fF |
+| OTA1 gain at mid-range (curve slope) | 55.76 to 55.94 dB | 56.51 to 56.65 dB | 55.53 to 55.73 dB |
+| OTA2 gain at mid-range | 56.52 to 56.66 dB | 57.50 to 57.76 dB | 56.17 to 56.29 dB |
+| noise across Cs1 in ph2, with the tail | 97.2 to 97.4 uV rms | 81.1 to 81.4 uV rms | 115.6 to 115.9 uV rms |
+| noise across int2's sampling capacitors in ph1 | 84.3 to 84.9 uV rms | 57.3 to 60.6 uV rms | 124.0 to 128.2 uV rms |
+| noise across Cs2 in ph2 | 63.5 to 63.7 uV rms | 52.9 to 53.1 uV rms | 74.0 to 74.5 uV rms |
+| share of the variance above 100 GHz, Cs1 and Cs2 | 0.7 to 0.8 %, 0.4 % | 1.2 to 1.3 %, 0.6 % | 0.9 to 1.0 %, 0.6 % |
+| CPU of one draw, block decks and model | 65 to 94 s | 61 to 96 s | 50 to 68 s |
 
-Before the OTA change (commit cf88f4d, input pair 80/0.5 um, output sources 27/1 um) the same
-runs gave 77.96, 78.29 and 77.64 dB in the worst draw, with ota1_noise at -86.7 to -87.2 dBFS.
-In band, `.noise` of int1 at tt then gave 16.5 uV rms across Cs1 from 10 Hz to 22 kHz, 98 % of it
-flicker: the input pair 75 %, the output sources 19 %, the CMFB and folding sinks the rest. With
-three times the pair's gate area and four times the sources' it gives 9.9 uV rms. The wideband
-part, folded into the band by the sampling, now weighs about as much as the flicker, and it grows
-slightly with the pair's transconductance, so the in-band term fell by 2.3 dB rather than the
-4.5 dB of the flicker alone. The unsettled fraction at the end of ph2 stays at the resolution of
-the simulation (reltol 1e-4), so settling and slewing are not a limit.
+In band, `.noise` of int1 at tt on commit cf88f4d (input pair 80/0.5 um, output sources
+27/1 um) gave 16.5 uV rms across Cs1 from 10 Hz to 22 kHz, 98 % of it flicker: the input pair
+75 %, the output sources 19 %, the CMFB and folding sinks the rest. With three times the pair's
+gate area and four times the sources' (commit f0e1936) it gives 9.9 uV rms. The wideband part,
+folded into the band by the sampling, now weighs about as much as the flicker, and it grows
+slightly with the pair's transconductance. The unsettled fraction at the end of ph2 stays at the
+resolution of the simulation (reltol 1e-4), so settling and slewing are not a limit.
 
 The dc bench at tt and dcin 0.05 (`signoff sim signoff/spandel.toml dc --corner tt --samples 0
 --at dcin=0.05` on commit 9918032, schematic with the extracted OTA) gave a weighted mean code of
@@ -148,40 +182,42 @@ The dc bench at tt and dcin 0.05 (`signoff sim signoff/spandel.toml dc --corner 
 (0.5 %FS allowed), in 1690 s of CPU. benches/model_match.py repeats the model part on the codes
 that a dc run printed, and gives the same 0.0607 %FS on cf88f4d's model.
 
-SNDR against input level, the spectrum at -6 dBFS and the overload level at ff_hot, the corner
-with the lowest worst draw, are in sweep.md (`make sweep`).
+SNDR against input level, the spectrum at -6 dBFS and the overload level at ff_hot are in
+sweep.md (`make sweep`), from the model before the noise sequences were drawn independently.
 
 ## Stretch row
 
 The stretch row needs about -90 dBFS of in-band error besides quantization. OTA1 noise is the
 largest term at every corner and ph1 kT/C the second. The table gives the SNDR at -6 dBFS of the
-worst draw of each corner (draw 8) with a design change applied to its parameters, the worst of
-three noise seeds, from `python3 benches/stretch.py` on the three model runs of commit cf88f4d,
-before the OTA change. Doubling Cu
+worst draw of each corner (draw 2) with a design change applied to its parameters, the worst of
+three noise seeds, from `python3 benches/stretch.py` on the three model runs above. Doubling Cu
 doubles OTA1's load, so its current must about double to keep the 150 ns settling row, and the
 rows with every noise spectrum halved assume that.
 
-| change | tt_sample_8 | ss_cold_sample_8 | ff_hot_sample_8 |
+| change | tt_sample_2 | ss_cold_sample_2 | ff_hot_sample_2 |
 |---|---|---|---|
-| as drawn | 78.1 | 78.5 | 78.0 |
-| OTA1 noise power / 2 | 80.1 | 80.6 | 79.8 |
-| OTA1 noise power / 4 | 81.7 | 82.3 | 81.6 |
-| OTA1 flicker removed (chopped or CDS) | 80.1 | 80.7 | 79.7 |
-| Cu x 2, ph1 kT/C alone halved | 78.9 | 79.3 | 78.7 |
-| Cu x 2, every noise spectrum halved | 80.9 | 81.4 | 80.7 |
-| Cu x 2, every noise spectrum halved, OTA1 flicker removed | 82.6 | 83.4 | 82.5 |
-| Cu x 2, every noise spectrum halved, OTA1 noise power / 4 besides | 84.3 | 84.5 | 83.7 |
-| no noise terms | 89.5 | 89.3 | 88.9 |
-| without ktc | 80.8 | 81.0 | 80.5 |
-| without ota1_noise | 86.2 | 86.9 | 86.5 |
-| without ota2_noise | 78.1 | 78.6 | 78.0 |
+| as drawn | 81.4 | 81.5 | 80.7 |
+| OTA1 noise power / 2 | 83.1 | 83.2 | 83.0 |
+| OTA1 noise power / 4 | 84.4 | 84.7 | 84.1 |
+| OTA1 flicker removed (chopped or CDS) | 81.7 | 82.9 | 82.0 |
+| Cu x 2, ph1 kT/C alone halved | 81.8 | 81.9 | 81.3 |
+| Cu x 2, every noise spectrum halved | 83.7 | 83.9 | 83.4 |
+| Cu x 2, every noise spectrum halved, OTA1 flicker removed | 85.0 | 85.1 | 84.0 |
+| Cu x 2, every noise spectrum halved, OTA1 noise power / 4 besides | 86.1 | 86.6 | 86.1 |
+| no noise terms | 89.7 | 90.3 | 89.7 |
+| without ktc | 82.2 | 82.7 | 81.9 |
+| without ota1_noise | 86.9 | 86.8 | 86.7 |
+| without ota2_noise | 81.4 | 81.6 | 80.8 |
 
-No single change reaches 84 dB. Halving OTA1's noise power or removing its flicker (chopping or
-correlated double sampling) each gives about 2 dB and restores the 78 dB row. The stretch needs
-twice the unit capacitor with twice the OTA current, and OTA1's noise power cut by a further 4
-(a larger input pair for the flicker), which gives 83.7 to 84.5 dB.
+A quarter of OTA1's noise power reaches 84 dB at every corner, by 0.1 dB at ff_hot, and so does
+twice the unit capacitor with twice the OTA current and OTA1's flicker removed. Twice the unit
+capacitor alone, with every noise spectrum halved, gives 83.4 to 83.9 dB.
 
 ### Attempts on the circuit
+
+The attempts below were judged on the model before its noise sequences were drawn
+independently, which read about 2 dB low, and they have not been run again on the repaired
+model.
 
 Three changes were tried on the circuit, each within the 0.65 mW that the stretch allows and with
 the rows it touches run again. Attempts 2 and 3 are kept as patches in doc/attempts/ and are not in
