@@ -5,7 +5,7 @@ import pytest
 from crossings_doc import document, read_status
 
 CASES = Path(__file__).resolve().parent / "cases"
-TABLE = (CASES / "crossings_table.md").read_text()
+TABLE = (CASES / "crossings" / "table.md").read_text()
 
 
 def make_run(tmp_path, name, table=TABLE):

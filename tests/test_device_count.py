@@ -5,7 +5,7 @@ import pytest
 from device_count import count, read_subcircuits
 
 CASES = Path(__file__).resolve().parent / "cases"
-NETLIST = (CASES / "device_count.spice").read_text()
+NETLIST = (CASES / "device_count" / "hierarchy.spice").read_text()
 
 
 def test_counts_through_the_hierarchy():

@@ -5,7 +5,7 @@ import pytest
 from fingers import merge
 
 CASES = Path(__file__).resolve().parent / "cases"
-OTA = (CASES / "ota_fingers.spice").read_text()
+OTA = (CASES / "fingers" / "ota.spice").read_text()
 
 
 def device(text, name):

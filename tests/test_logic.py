@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import logic  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-BENCH_LOG = (CASES / "logic_bench.log").read_text()
+BENCH_LOG = (CASES / "logic" / "bench.log").read_text()
 
 
 def test_counts_read_from_log():

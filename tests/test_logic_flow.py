@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import flow  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-SESSION_LOG = (CASES / "flow_timing_session.log").read_text()
+SESSION_LOG = (CASES / "flow" / "timing_session.log").read_text()
 
 
 def session(setup, hold, violations=0):

@@ -6,8 +6,7 @@ from probes import cmfb_capacitors
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CASES = Path(__file__).resolve().parent / "cases"
-EXTRACTED = (CASES / "ota_extracted_cmfb.spice").read_text()
+EXTRACTED = (ROOT / "tests" / "cases" / "probes" / "ota_extracted.spice").read_text()
 
 
 def test_schematic_names():

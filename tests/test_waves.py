@@ -43,7 +43,7 @@ def test_read_wrdata_missing(tmp_path):
 
 
 CASES = Path(__file__).resolve().parent / "cases"
-RUSAGE = (CASES / "ngspice_rusage.log").read_text()
+RUSAGE = (CASES / "waves" / "rusage.log").read_text()
 
 
 def test_run_statistics_reads_rusage():
