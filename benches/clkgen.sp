@@ -41,14 +41,27 @@ meas tran t2r3 when v(ph2)=$&half rise=3
 meas tran t2dr3 when v(ph2d)=$&half rise=3
 meas tran tlr when v(lat)=$&half rise=2
 meas tran tlf when v(lat)=$&half fall=2
+meas tran t2df when v(ph2d)=$&half fall=2
+meas tran tcr when v(clk_logic)=$&half rise=2
+let tenth = v(vdd)[0]/10
+meas tran t2d10 when v(ph2d)=$&tenth fall=2
 let nonoverlap21_ns = (t1r - t2f)*1e9
 let nonoverlap12_ns = (t2r3 - t1f)*1e9
 let delay1_ns = (t1dr - t1r)*1e9
 let delay2_ns = (t2dr3 - t2r3)*1e9
 let lat_after_ph2_ns = (tlr - t2f)*1e9
 let ph1_width_ns = (t1f - t1r)*1e9
+let lat_after_ph2d_ns = (tlr - t2df)*1e9
+let clk_logic_after_ph2d_ns = (tcr - t2df)*1e9
+let code_after_ph2d_ns = lat_after_ph2d_ns
+if clk_logic_after_ph2d_ns lt lat_after_ph2d_ns
+  let code_after_ph2d_ns = clk_logic_after_ph2d_ns
+end
+let ph2d_off_ns = (t2d10 - t2df)*1e9
+let ph1d_after_lat_ns = (t1dr - tlr)*1e9
 let first_ph2_after_en_ns = (t2r - t_en)*1e9
 print nonoverlap21_ns nonoverlap12_ns delay1_ns delay2_ns lat_after_ph2_ns ph1_width_ns first_ph2_after_en_ns
+print lat_after_ph2d_ns clk_logic_after_ph2d_ns code_after_ph2d_ns ph2d_off_ns ph1d_after_lat_ns
 let idd = -i(vdd)
 meas tran iavg avg idd from=2u to=2.7102u
 .endc

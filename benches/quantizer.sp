@@ -127,7 +127,7 @@ xcq7 q7 vss cparasitic c=30f
 .ic v(xc7.sb)={vdd} v(xc7.rb)=0 v(q7)=0 v(qb7)={vdd}
 
 .control
-save vdd ph1d q1 q2 q3 q4 q5 q6 q7
+save vdd ph1d lat q1 q2 q3 q4 q5 q6 q7
 
 * bracket of +-0.5 lsb around each ideal trip point, 9 steps to 0.002 lsb; the first step runs
 * at the deck's values. Case 0 decides in one cycle from the initial state; cases 1 and 2 run two
@@ -148,22 +148,25 @@ let low = ideal
 let supply = supply_cs
 let half = supply/2
 let unit = supply/28
-let last = 0
 let v = 0
-let stop = 359e-9
+let stop = 369e-9
+let strobe = 1
 let case = 0
 while case lt cases
   let lo = ideal - 0.5003
   let hi = ideal + 0.4997
   let v = 0
-  let stop = 359e-9
+  let stop = 369e-9
+  let strobe = 1
   if case eq 1
     let v = prior_lsb*unit
-    let stop = 714e-9
+    let stop = 724e-9
+    let strobe = 2
   end
   if case eq 2
     let v = -prior_lsb*unit
-    let stop = 714e-9
+    let stop = 724e-9
+    let strobe = 2
   end
   alter vprior dc = $&v
   let pass = 0
@@ -201,15 +204,24 @@ while case lt cases
     end
     tran 2n $&stop 0 20n
 
-    let last = length(v(q1)) - 1
+    * decisions read 3.6 ns after lat rises; the stop leaves room for the latest lat, at ss and 85 C
+    meas tran tlat when v(lat)=$&half rise=$&strobe
+    let tread = tlat + 3.6e-9
+    meas tran qd1 find v(q1) at=$&tread
+    meas tran qd2 find v(q2) at=$&tread
+    meas tran qd3 find v(q3) at=$&tread
+    meas tran qd4 find v(q4) at=$&tread
+    meas tran qd5 find v(q5) at=$&tread
+    meas tran qd6 find v(q6) at=$&tread
+    meas tran qd7 find v(q7) at=$&tread
     let qv = vector(7)*0
-    let qv[0] = v(q1)[last]
-    let qv[1] = v(q2)[last]
-    let qv[2] = v(q3)[last]
-    let qv[3] = v(q4)[last]
-    let qv[4] = v(q5)[last]
-    let qv[5] = v(q6)[last]
-    let qv[6] = v(q7)[last]
+    let qv[0] = qd1
+    let qv[1] = qd2
+    let qv[2] = qd3
+    let qv[3] = qd4
+    let qv[4] = qd5
+    let qv[5] = qd6
+    let qv[6] = qd7
     let high = qv gt 0.8*supply
     let low = qv lt 0.2*supply
     let undecided = undecided + mean(1 - high - low)*7

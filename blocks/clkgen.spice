@@ -58,8 +58,13 @@ xd2d d2c d2d vdd vss clkgen_guard
 xd2e d2d d2e vdd vss clkgen_guard
 xd2f d2e fb2 vdd vss clkgen_guard
 
-* latch strobe: rises as ph2 falls, falls with clk
-xno3 ph2 na nl vdd vss clkgen_nor
+* latch strobe and logic clock: rise behind ph2d, fall with clk
+* the code and pointer must reach dac1 only once ph2d has turned its drivers off, else the plates
+* are released mid-swing and pump common-mode charge into int1 every cycle, so a guard and a delay
+* stage hold lat and clk_logic back 1.4 ns or more behind ph2d
+xlag1 ph2d lag1 vdd vss clkgen_guard
+xlag2 lag1 lag2 vdd vss clkgen_delay
+xno3 lag2 na nl vdd vss clkgen_nor
 xbl1 nl latb vdd vss clkgen_buf
 xbl2 latb lat vdd vss clkgen_buf
 xbl3 latb clk_logic vdd vss clkgen_buf
