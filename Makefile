@@ -43,7 +43,8 @@ sweep: rtl layout $(PYTHON_DEPS)
 
 # shortest block benches at the crossings of the ranges, and the whole circuit at the hot, low
 # supply crossing and in the two cases that once stopped the run, outside CI; doc/crossings.md is
-# written from their tables. Each case is NAME:ARGUMENTS, with + for spaces.
+# written from their tables. Each case is NAME:ARGUMENTS, with + for spaces. The dc_long cases run
+# 420 cycles, so that a slow drift of the summing nodes shows in the last 96 codes.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	ff_hot_low:--corner+ff_hot+--at+vdd=1.08 \
@@ -59,7 +60,9 @@ THRESHOLD_CASES := q30_ff_hot_low:--samples+30+--corner+ff_hot+--at+vdd=1.08 \
 	q30_ff_rc_slow:--samples+30+--corner+ff_hot_rc_slow
 WHOLE_CASES := dc_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08 \
 	dc_ff_cold_high:--corner+ff_hot+--at+temp=-40+--at+vdd=1.32+--at+dcin=-0.3 \
-	dc_tt_slow_clock:--corner+tt+--at+duty=0.45+--at+edge_ns=2+--at+rclk=1000+--at+dcin=0.05
+	dc_tt_slow_clock:--corner+tt+--at+duty=0.45+--at+edge_ns=2+--at+rclk=1000+--at+dcin=0.05 \
+	dc_long_ss_hot_low:--corner+ss_cold+--at+temp=85+--at+vdd=1.08+--at+dcin=0.05+--at+cycles=420 \
+	dc_long_ss_cold:--corner+ss_cold+--at+dcin=0.05+--at+cycles=420
 
 crossings: rtl layout $(PYTHON_DEPS)
 	rm -rf build/crossings build/crossings*.status

@@ -1,9 +1,11 @@
 """Whole-circuit DC run: supply ramp, en, 96 codes after valid, and the loop model at the same input.
 
 Runs as a signoff command bench. Prints valid_us, code_error_pct, model_error_pct, y1_peak_v,
-y2_peak_v, cpu_s, the simulator's step counts and how often and how far the logic ran ahead of the
-analog time. The clock's duty cycle, edge time and source
-resistance can be set with the parameters duty, edge_ns and rclk.
+y2_peak_v, the common mode of both integrators' summing nodes and its drift, cpu_s, the simulator's
+step counts and how often and how far the logic ran ahead of the analog time. The clock's duty
+cycle, edge time and source resistance can be set with the parameters duty, edge_ns and rclk. The
+parameter cycles runs that many clock cycles after en and takes the last 96 codes instead of the
+first 96 after valid.
 """
 
 import os
@@ -32,9 +34,17 @@ SUPPLY_PIECES = 100
 TOP_FILES = ["spandel_core.spice", "int1.spice", "int2.spice", "quantizer.spice", "ctrl_cosim.spice"]
 THERM = [f"t{j}" for j in range(7)]
 DAC1 = [f"xcore.r{j}" for j in range(7)]
-SAVED = ["en", "clk_logic", "valid", "int_rst", "code0", "code1", "code2", "y1p", "y1n", "y2p", "y2n"] + THERM + DAC1
+SUMMING = {"sum1": ("xcore.xint1.sump", "xcore.xint1.sumn"), "sum2": ("xcore.xint2.sump", "xcore.xint2.sumn")}
+SAVED = (["en", "clk_logic", "valid", "int_rst", "code0", "code1", "code2", "y1p", "y1n", "y2p", "y2n"]
+         + THERM + DAC1 + ["xcore.ph2", "vcm", "vcmi", "xcore.rst", "xcore.rstb"] + [node for pair in SUMMING.values() for node in pair])
 # mid-ph2: ph2 starts a few ns after clk_logic falls and lasts about 165 ns
 MID_PH2 = 90e-9
+# summing nodes and output common modes are read this long before ph2 falls, with the OTAs settled
+PH2_END = 1e-9
+# the drift of a common mode is the slope of a line through its last samples, one a cycle
+DRIFT_CYCLES = 20
+# vcm counts as settled within this of its value at the end of the run
+VCM_SETTLED = 1e-3
 # the logic's lag behind the analog time after a rejected step, at most its own 10 ps output delay;
 # its inputs settle nanoseconds before the clk_logic edge that samples them
 COSIM_SKEW = 10e-12
@@ -140,22 +150,84 @@ rusage all
 """
 
 
-def sample_codes(time, waves, vdd, count=CODES):
-    """Codes at the rising clk_logic edges after valid rises, and the time valid rose."""
+def sample_codes(time, waves, vdd, count=CODES, last=False):
+    """Codes at the rising clk_logic edges after valid rises, the first count of them or with last
+    the final count, the time valid rose and how many edges after valid were passed over."""
     half = vdd / 2
     valid_rise = crossings(time, waves["valid"], half, rising=True)
     if len(valid_rise) == 0:
         raise ValueError("valid never rose")
     edges = crossings(time, waves["clk_logic"], half, rising=True)
-    edges = edges[edges > valid_rise[0]]
+    edges = edges[(edges > valid_rise[0]) & (edges < time[-1])]
     if len(edges) < count:
         raise ValueError(f"only {len(edges)} clk_logic edges after valid, {count} needed")
+    skipped = len(edges) - count if last else 0
     codes = []
-    for edge in edges[:count]:
+    for edge in edges[skipped:skipped + count]:
         index = min(np.searchsorted(time, edge), len(time) - 1)
         bits = [waves[f"code{b}"][index] > half for b in range(3)]
         codes.append(sum(int(bit) << b for b, bit in enumerate(bits)))
-    return np.array(codes), valid_rise[0]
+    return np.array(codes), valid_rise[0], skipped
+
+
+def ph2_ends(time, ph2, vdd, start=0.0):
+    """Moments PH2_END before each falling ph2 edge after start."""
+    falls = crossings(time, ph2, vdd / 2, rising=False)
+    moments = falls[falls > start] - PH2_END
+    return moments[moments > time[0]]
+
+
+def drift(samples, cycles=DRIFT_CYCLES):
+    """Value at the last sample and slope a cycle of a line fitted to the last cycles samples."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < cycles:
+        raise ValueError(f"{samples.size} samples, at least {cycles} needed for the drift")
+    tail = samples[-cycles:]
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("a sample of the drift is not a number")
+    slope, intercept = np.polyfit(np.arange(cycles), tail, 1)
+    return float(intercept + slope * (cycles - 1)), float(slope)
+
+
+def common_modes(time, waves, vdd, start):
+    """Common mode of each integrator's summing nodes at the end of every ph2 after start: for
+    each of SUMMING its value at the end of the run, its distance from vcmi there and its slope
+    a cycle, all in V."""
+    moments = ph2_ends(time, waves["xcore.ph2"], vdd, start)
+    reference, _ = drift(np.interp(moments, time, waves["vcmi"]))
+    figures = {}
+    for name, (plus, minus) in SUMMING.items():
+        samples = np.interp(moments, time, (waves[plus] + waves[minus]) / 2)
+        end, slope = drift(samples)
+        figures[name] = (end, end - reference, slope)
+    return figures
+
+
+def output_common_modes(time, waves, vdd, start):
+    """Mean of each OTA's output common mode less vcm over the last DRIFT_CYCLES ends of ph2 (V)."""
+    moments = ph2_ends(time, waves["xcore.ph2"], vdd, start)[-DRIFT_CYCLES:]
+    if len(moments) < DRIFT_CYCLES:
+        raise ValueError(f"only {len(moments)} ends of ph2 for the output common modes")
+    offsets = {}
+    for name in ("y1", "y2"):
+        common = (waves[f"{name}p"] + waves[f"{name}n"]) / 2 - waves["vcm"]
+        offsets[name] = float(np.mean(np.interp(moments, time, common)))
+    return offsets
+
+
+def vcm_settling(time, waves, vdd, start):
+    """Cycles from the first end of ph2 after start until vcm stays within VCM_SETTLED of its
+    value at the end of the run, and the cycle in which the integrators are released, both
+    counted on the ends of ph2."""
+    moments = ph2_ends(time, waves["xcore.ph2"], vdd, start)
+    samples = np.interp(moments, time, waves["vcm"])
+    final, _ = drift(samples)
+    outside = np.nonzero(np.abs(samples - final) > VCM_SETTLED)[0]
+    settled = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    release = crossings(time, waves["int_rst"], vdd / 2, rising=False)
+    if len(release) == 0:
+        raise ValueError("the integrators were never released")
+    return settled, int(np.searchsorted(moments, release[0]))
 
 
 def dwa_errors(time, waves, vdd):
@@ -228,6 +300,38 @@ def clock_settings(environ):
     return duty, edge, rclk
 
 
+def release_edges(time, waves, vdd):
+    """Fall time of rst and rise time of rstb (10 to 90 %) as int_rst releases the integrators,
+    and the delay from rst to rstb at mid-rail, all in s."""
+    release = crossings(time, waves["int_rst"], vdd / 2, rising=False)
+    if len(release) == 0:
+        raise ValueError("the integrators were never released")
+
+    def edge(values, rising):
+        times = [crossings(time, values, fraction * vdd, rising) for fraction in (0.1, 0.5, 0.9)]
+        times = [moments[moments > release[0] - 1e-9][:1] for moments in times]
+        if any(len(moment) == 0 for moment in times):
+            raise ValueError("the reset edge was not found")
+        low, middle, high = (float(moment[0]) for moment in times)
+        return abs(high - low), middle
+    fall, rst_middle = edge(waves["xcore.rst"], False)
+    rise, rstb_middle = edge(waves["xcore.rstb"], True)
+    return fall, rise, rstb_middle - rst_middle
+
+
+def run_length(environ, dcin, clock):
+    """Stop time of the run, and whether the codes are the last ones rather than the first after
+    valid. The default covers wake-up and 96 codes with some cycles to spare."""
+    cycles = environ.get("SIGNOFF_CYCLES")
+    if cycles is None:
+        return CLOCK_START + (EN_CYCLES + 2) * PERIOD + 6e-6 + (CODES + 4) * PERIOD, False
+    cycles = int(float(cycles))
+    if cycles < CODES + 20:
+        raise ValueError(f"cycles {cycles}: at least {CODES + 20} needed for wake-up and 96 codes")
+    duty, edge, _ = clock
+    return en_time(dcin, duty, edge) + (cycles + 0.5) * PERIOD, True
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -235,7 +339,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     dcin = float(os.environ["SIGNOFF_DCIN"])
     clock = clock_settings(os.environ)
-    stop = CLOCK_START + (EN_CYCLES + 2) * PERIOD + 6e-6 + (CODES + 4) * PERIOD
+    stop, last = run_length(os.environ, dcin, clock)
 
     # the model's own block simulations at this corner come first, so a failing one costs little
     blocks = folder / "model"
@@ -255,14 +359,19 @@ def main():
     time, waves = read_wrdata(folder / "waves.txt", SAVED)
 
     en_rise = crossings(time, waves["en"], vdd / 2, rising=True)[0]
-    codes, valid_time = sample_codes(time, waves, vdd)
+    codes, valid_time, skipped = sample_codes(time, waves, vdd, last=last)
     mean = weighted_mean(codes)
     settled1, excursion1 = peaks(time, waves["y1p"] - waves["y1n"], waves["clk_logic"], vdd, valid_time)
     settled2, excursion2 = peaks(time, waves["y2p"] - waves["y2n"], waves["clk_logic"], vdd, valid_time)
     # two cycles from release to valid
-    model = model_mean(parameters, dcin, 2, seed)
+    model = model_mean(parameters, dcin, 2 + skipped, seed)
 
     errors, cycles = dwa_errors(time, waves, vdd)
+    release = crossings(time, waves["int_rst"], vdd / 2, rising=False)[0]
+    summing = common_modes(time, waves, vdd, release)
+    outputs = output_common_modes(time, waves, vdd, release)
+    vcm_cycles, release_cycle = vcm_settling(time, waves, vdd, en_rise)
+    rst_fall, rstb_rise, rst_skew = release_edges(time, waves, vdd)
 
     print(f"codes = {len(codes)}")
     print(f"dwa_cycles = {cycles}")
@@ -277,6 +386,19 @@ def main():
     print(f"y2_peak_v = {settled2:.4f}")
     print(f"y1_excursion_v = {excursion1:.4f}")
     print(f"y2_excursion_v = {excursion2:.4f}")
+    print(f"codes_skipped = {skipped}")
+    for name, (end, offset, slope) in summing.items():
+        print(f"{name}_cm_v = {end:.5f}")
+        print(f"{name}_cm_error_mv = {abs(offset) * 1e3:.3f}")
+        print(f"{name}_cm_slope_mv = {slope * 1e3:.4f}")
+        print(f"{name}_cm_drift_mv = {abs(slope) * 1e3:.4f}")
+    print(f"y1_cm_mv = {outputs['y1'] * 1e3:.2f}")
+    print(f"y2_cm_mv = {outputs['y2'] * 1e3:.2f}")
+    print(f"vcm_settle_cycles = {vcm_cycles}")
+    print(f"release_cycle = {release_cycle}")
+    print(f"rst_fall_ns = {rst_fall * 1e9:.3f}")
+    print(f"rstb_rise_ns = {rstb_rise * 1e9:.3f}")
+    print(f"rstb_after_rst_ns = {rst_skew * 1e9:.3f}")
     print(f"transistors = {devices}")
     print(f"fingers_merged = {extracted - merged}")
     print(f"cpu_s = {cpu:.1f}")

@@ -24,7 +24,7 @@ def build(codes, valid_at, period=1.0, points=200):
 def test_codes_sampled_after_valid():
     codes = [1, 2, 3, 4, 5, 6, 7, 0] * 13
     time, waves = build(codes, valid_at=1.1)
-    sampled, valid_time = sample_codes(time, waves, 1.2, count=96)
+    sampled, valid_time, skipped = sample_codes(time, waves, 1.2, count=96)
     assert valid_time == pytest.approx(1.1, abs=0.02)
     # first rising edge after valid is at 1.5, inside cycle 0 of the code list
     assert sampled[:8].tolist() == [1, 2, 3, 4, 5, 6, 7, 0]
