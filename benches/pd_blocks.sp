@@ -2,6 +2,7 @@ spandel power-down current of each block, logic as standard cells
 .include $ROOT/top/int1.spice
 .include $ROOT/top/int2.spice
 .include $ROOT/top/quantizer.spice
+.include $ROOT/top/spandel_core.spice
 
 * supply branches
 * the operating point does not converge with en low, so the supply is ramped
@@ -26,8 +27,8 @@ bvin vinn 0 v=v(vdd)*0.4
 xclk clk en ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat latb clk_logic vdd_clkgen 0 clkgen
 xbias ibias en ib_ota1 ib_ota2 vbn_cmp vdd_bias 0 bias
 xrst1 int_rst rstb_a vdd_reset 0 inv
-xrst2 rstb_a rst vdd_reset 0 inv
-xrst3 rst rstb vdd_reset 0 inv
+xrst2 rstb_a rst vdd_reset 0 reset_driver
+xrst3 rst rstb vdd_reset 0 reset_driver
 xint1 vinp vinn y1p y1n vcm vcmi r0 r1 r2 r3 r4 r5 r6
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb ib_ota1 en vdd_int1 0 int1
 xint2 y1p y1n y2p y2n vcm vcmi t0 t1 t2 t3 t4 t5 t6

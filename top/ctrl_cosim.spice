@@ -1,8 +1,8 @@
 * spandel_ctrl in Icarus through d_cosim, with transistor-level output drivers
 
-* second driver stage for int_rst and ptr
+* second driver stage for ptr
 .subckt ctrl_drv a y vdd vss
-* 3x the plain inverter: int_rst gates the reset switches of both integrators (about 0.2 pF)
+* 3x the plain inverter: each ptr bit drives seven rotator multiplexers and a select inverter
 xmp y a vdd vdd sg13_lv_pmos w=3u l=0.13u
 * half the pmos width, as in blocks/inv.spice
 xmn y a vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -26,8 +26,9 @@ adac [d_int_rst d_ptr0 d_ptr1 d_ptr2 d_code0 d_code1 d_code2 d_valid]
 .model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
 
 * complements first, then the true outputs
+* int_rst drives only the first reset inverter in spandel_core, whose own drivers carry rst and rstb
 xi_rstb b_int_rst int_rstb vdd vss inv
-xi_rst int_rstb int_rst vdd vss ctrl_drv
+xi_rst int_rstb int_rst vdd vss inv
 xi_ptr0b b_ptr0 ptr0b vdd vss inv
 xi_ptr0 ptr0b ptr0 vdd vss ctrl_drv
 xi_ptr1b b_ptr1 ptr1b vdd vss inv

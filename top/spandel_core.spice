@@ -9,8 +9,8 @@ xbias ibias en ib_ota1 ib_ota2 vbn_cmp vdd vss bias
 
 * integrator reset drive, fans out to both integrators
 xrst1 int_rst rstb_a vdd vss inv
-xrst2 rstb_a rst vdd vss inv
-xrst3 rst rstb vdd vss inv
+xrst2 rstb_a rst vdd vss reset_driver
+xrst3 rst rstb vdd vss reset_driver
 
 * loop
 xint1 vinp vinn y1p y1n vcm vcmi r0 r1 r2 r3 r4 r5 r6
@@ -38,3 +38,11 @@ xwp0 ptr0 vss cparasitic c=10f
 xwp1 ptr1 vss cparasitic c=10f
 xwp2 ptr2 vss cparasitic c=10f
 .ends spandel_core
+
+* reset driver: rst carries 76 um of nmos gate and rstb 112 um of pmos gate across both
+* integrators, each with 30 fF of wiring
+* pmos at 0.18 um, since in power-down the driver of rstb holds vdd off across it
+.subckt reset_driver a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=4u l=0.18u
+xmn y a vss vss sg13_lv_nmos w=1.5u l=0.13u
+.ends reset_driver
