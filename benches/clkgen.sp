@@ -1,5 +1,7 @@
 clock generator phase timing under the modulator's loads
-vdd vdd 0 {vdd}
+* the supply is ramped, since the operating point of the clock generator at full supply does not
+* converge at ss, -40 C, 1.32 V
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 0.5n 0.5n 177.06n 355.11n)
 rclk clks clk 50
 ven ens 0 pwl(0 0 1.03u 0 1.0305u {vdd})
@@ -29,7 +31,8 @@ xgph2db vdd ph2db vdd vdd sg13_lv_pmos w=180u l=0.13u
 xglat 0 lat 0 0 sg13_lv_nmos w=21u l=0.13u
 .control
 tran 0.05n 3u
-let half = v(vdd)[0]/2
+let supply = v(vdd)[length(v(vdd)) - 1]
+let half = supply/2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t2r when v(ph2)=$&half rise=1
 meas tran t2f when v(ph2)=$&half fall=2
@@ -43,7 +46,7 @@ meas tran tlr when v(lat)=$&half rise=2
 meas tran tlf when v(lat)=$&half fall=2
 meas tran t2df when v(ph2d)=$&half fall=2
 meas tran tcr when v(clk_logic)=$&half rise=2
-let tenth = v(vdd)[0]/10
+let tenth = supply/10
 meas tran t2d10 when v(ph2d)=$&tenth fall=2
 let nonoverlap21_ns = (t1r - t2f)*1e9
 let nonoverlap12_ns = (t2r3 - t1f)*1e9
