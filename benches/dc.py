@@ -29,6 +29,9 @@ CLOCK_START = 1e-6
 EN_CYCLES = 3
 EDGE_PIECES = 8
 CLOCK_PIECES = 2
+# breakpoints held on the high clock after each rising edge, where lat, the comparators, the
+# rotator and the logic's pointer switch
+LATCH_HOLDS = [k * 1e-9 for k in range(1, 10)]
 SUPPLY_RAMP = 1e-6
 SUPPLY_PIECES = 100
 TOP_FILES = ["spandel_core.spice", "int1.spice", "int2.spice", "quantizer.spice", "ctrl_cosim.spice"]
@@ -90,11 +93,15 @@ def ramp(time, duration, low, high, pieces=EDGE_PIECES):
 
 
 def clock_pwl(vdd, start, stop, edge=0.5e-9, duty=0.5):
-    """Bench clock as an explicit PWL, high for duty * PERIOD from the start of each rising edge."""
+    """Bench clock as an explicit PWL, high for duty * PERIOD from the start of each rising edge.
+    lat rises 3 to 8 ns after the edge, in a quiet stretch of the circuit, and a time step that
+    grows across it lets Newton diverge as in doc/failures/dc-clock-breakpoint.md, so the high
+    level carries a breakpoint every nanosecond there."""
     points = ["0 0"]
     time = start
     while time < stop:
-        points += (ramp(time, edge, 0, vdd, CLOCK_PIECES)
+        holds = [f"{time + edge + hold:.12e} {vdd:.6g}" for hold in LATCH_HOLDS]
+        points += (ramp(time, edge, 0, vdd, CLOCK_PIECES) + holds
                    + ramp(time + duty * PERIOD, edge, vdd, 0, CLOCK_PIECES))
         time += PERIOD
     return "pwl(" + " ".join(points) + ")"
