@@ -7,11 +7,14 @@ spandel power-down current, logic as standard cells
 
 * convert for a few cycles so that every latch holds a state, then power down
 * every edge that the bench drives is drawn in eight straight pieces, so that no time step spans
-* the switching it sets off (doc/failures/dc-clock-breakpoint.md)
+* the switching it sets off (doc/failures/dc-clock-breakpoint.md); the high clock carries a
+* breakpoint every nanosecond after each rising edge, where lat rises 3 to 8 ns into it
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 vclk clks 0 pwl(0 0 {edge*1/8} {vdd*1/8} {edge*2/8} {vdd*2/8} {edge*3/8} {vdd*3/8}
 + {edge*4/8} {vdd*4/8} {edge*5/8} {vdd*5/8} {edge*6/8} {vdd*6/8} {edge*7/8} {vdd*7/8}
-+ {edge*8/8} {vdd} {period/2} {vdd} {period/2+edge*1/8} {vdd*7/8} {period/2+edge*2/8} {vdd*6/8}
++ {edge*8/8} {vdd} {edge+1n} {vdd} {edge+2n} {vdd} {edge+3n} {vdd} {edge+4n} {vdd} {edge+5n} {vdd}
++ {edge+6n} {vdd} {edge+7n} {vdd} {edge+8n} {vdd} {edge+9n} {vdd}
++ {period/2} {vdd} {period/2+edge*1/8} {vdd*7/8} {period/2+edge*2/8} {vdd*6/8}
 + {period/2+edge*3/8} {vdd*5/8} {period/2+edge*4/8} {vdd*4/8} {period/2+edge*5/8} {vdd*3/8}
 + {period/2+edge*6/8} {vdd*2/8} {period/2+edge*7/8} {vdd*1/8} {period/2+edge*8/8} 0 {period} 0) r=0 td=0.6u
 rclk clks clk 50
