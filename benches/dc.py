@@ -39,7 +39,8 @@ THERM = [f"t{j}" for j in range(7)]
 DAC1 = [f"xcore.r{j}" for j in range(7)]
 SUMMING = {"sum1": ("xcore.xint1.sump", "xcore.xint1.sumn"), "sum2": ("xcore.xint2.sump", "xcore.xint2.sumn")}
 SAVED = (["en", "clk_logic", "valid", "int_rst", "code0", "code1", "code2", "y1p", "y1n", "y2p", "y2n"]
-         + THERM + DAC1 + ["xcore.ph2", "vcm", "vcmi", "xcore.rst", "xcore.rstb"] + [node for pair in SUMMING.values() for node in pair])
+         + THERM + DAC1 + ["xcore.ph2", "vcm", "vcmi", "xcore.rst", "xcore.rstb"]
+         + [node for pair in SUMMING.values() for node in pair])
 # mid-ph2: ph2 starts a few ns after clk_logic falls and lasts about 165 ns
 MID_PH2 = 90e-9
 # summing nodes and output common modes are read this long before ph2 falls, with the OTAs settled
