@@ -101,8 +101,9 @@ datasheet.
        constant-gain model and a single gain figure both miss, and a tone above 7.3 kHz hides.
      - serious
      - The model's test tone is 2.62 kHz, so the third harmonic stays in band. The static
-       input-voltage curve of OTA1 is not yet in the model.
-     - row sndr; model curve listed in signoff/pending
+       input-voltage curves of both OTAs, swept on their integrating feedback at each corner
+       and draw, are in the loop model (doc/model.md, terms ota1_curve and ota2_curve).
+     - row sndr; the model bench's curves deck; tests/test_loop_terms.py
    * - S2
      - A stuck rotation pointer, or one that adds the code being decided, leaves every row
        passing while DAC1 loses its shaping.
@@ -226,3 +227,129 @@ D11 have the same standing as R1 to R14. A row marked open is listed in signoff/
      - minor
      - README names the run of each figure and lists every row.
      - README against the last signoff run
+
+Review of the full loop model and the drawn OTA
+===============================================
+
+The full loop model and the drawn OTA were reviewed against their code, decks and runs. E6, E7,
+E8 and E14 change the OTA's drawing, which is redrawn together with the comparator and the DAC;
+until then they are open and listed in signoff/pending as ota_drawing_repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - int1's ph1 kT/C and OTA1's ph2 noise were drawn from the same random sequence, so they
+       added in amplitude and every sndr figure read about 2.2 dB low.
+     - serious
+     - Every noise sequence comes from its own child of one numpy SeedSequence.
+     - tests/test_loop_noise.py (streams correlate by less than 0.02 on flat spectra, the
+       terms alone add within 0.5 dB to all of them on); sndr at every corner
+   * - E2
+     - The stretch analysis and its three attempts were judged on the model of E1.
+     - serious
+     - The attempts were rerun on the repaired model and the stretch analysis rewritten from
+       them (doc/model.md, Stretch row; doc/failures/model-sndr-stretch.md).
+     - sndr_stretch at every corner, each attempt recorded
+   * - E3
+     - int2's ph1 switch noise was counted both in the ph1 noise deck and in ktc2.
+     - minor
+     - int2's Cs2 kT/C is taken from the ph1 spectrum alone.
+     - model term table in doc/model.md; tests/test_loop_noise.py
+   * - E4
+     - The .noise spectra stopped at 10 GHz with about 4 % of the variance above.
+     - minor
+     - The noise decks sweep to 100 GHz and add the tail above as a power law. A tail over
+       3 % of the variance, or one falling slower than f^-1.2, stops the model bench.
+     - model bench noise deck; tests/test_loop_noise.py
+   * - E5
+     - int1_step released reset while the output common mode was still 0.08 V above its
+       settled value, which made the extracted step look faster than the schematic.
+     - moderate
+     - Reset is released at the fourth ph1 and ten balanced cycles run before the step. The
+       deck prints the output common mode's movement over the step's ph2 and fails above 1 mV.
+       The settled common mode sits above vcm by the CMFB offset of E17, so the criterion is
+       1 mV of its settled value, not of vcm.
+     - int1_settle and cm_unsettled_mv at every corner and crossing, schematic and extracted
+       (datasheet)
+   * - E6
+     - The OTA's drawing is not mirror-symmetric (outp 115.7 fF against outn 105.0 fF).
+     - moderate
+     - Open: redrawn with the comparator and the DAC.
+     - signoff/pending (ota_drawing_repairs)
+   * - E7
+     - Only the input pair has dummies.
+     - moderate
+     - Open: redrawn with the comparator and the DAC.
+     - signoff/pending (ota_drawing_repairs)
+   * - E8
+     - foldp and foldn run about 200 um between the input row and the sinks.
+     - minor
+     - Open: redrawn with the comparator and the DAC.
+     - signoff/pending (ota_drawing_repairs)
+   * - E9
+     - Plain 1/0.5 um inverters drove 76 um of NMOS gate on rst and 112 um of PMOS gate on
+       rstb, and the comment on int_rst said it gated the switches.
+     - minor
+     - The reset drivers are sized for that load and the comment says that int_rst drives
+       only the first inverter (top/ctrl_cosim.spice).
+     - rst and rstb edges in the dc run
+   * - E10
+     - Three mutants of the threshold term passed every test.
+     - minor
+     - A known-answer test for each term of the model, with its sign, size and order.
+     - tests/test_loop_terms.py, tests/test_loop_noise.py
+   * - E11
+     - Figures in README and the datasheet came from different runs.
+     - minor
+     - Every figure comes from one CI run on the final commit, named in the Runs table.
+     - README and datasheet against that run
+   * - E12
+     - The incremental multiplexed mode was not in signoff/pending, and S1 was still open.
+     - minor
+     - incremental_mode and decimation_filter are listed under keys with no colon; S1 is
+       closed above.
+     - signoff/pending as CI prints it
+   * - E13
+     - The flow bench took setup slack at the slow corner and hold slack at the fast corner
+       only.
+     - minor
+     - Setup and hold slack are each the worse of the slow and fast corners.
+     - setup_slack, hold_slack; tests/test_logic_flow.py
+   * - E14
+     - The planted layout fault adds a mechanism rather than a slip.
+     - minor
+     - Open: replaced when the OTA is redrawn.
+     - signoff/pending (ota_drawing_repairs)
+   * - E15
+     - int1's summing-node common mode climbed from vcmi to about 0.6 V, because DAC1's code
+       and pointer reached its drivers before ph2d had turned them off.
+     - serious
+     - lat and clk_logic rise behind ph2d through a guard and a delay stage
+       (doc/failures/dc-summing-common-mode.md).
+     - code_after_ph2d and its crossings row in the clkgen bench; summing_cm1, summing_cm2 and
+       their drift rows in every dc run; the two 420-cycle dc runs of make crossings
+   * - E16
+     - vcm had not settled at release with en high from the supply ramp.
+     - minor
+     - The datasheet states the clock cycles that the SC common-mode feedback needs before
+       release.
+     - dc run at tt (vcm settling figures)
+   * - E17
+     - The OTA output common modes sit above vcm, and a 0.95 FS input drives y1 past OTA1's
+       50 dB range.
+     - minor
+     - The datasheet gives both output common modes against vcm and the largest DC input
+       that keeps y1 in range; doc/loop_fit.md has the ranges of today's OTA.
+     - datasheet; make fit
+   * - E18
+     - The sample logs and netlists that the tests read were written inline.
+     - minor
+     - They are files in tests/cases/.
+     - pytest
