@@ -64,9 +64,38 @@ def fit(swing1, swing2):
     raise ValueError("no integer fit keeps both integrators inside their swings")
 
 
-def report(result, swing1, swing2, source):
+def largest_dc_input(loop, limit, settle=64):
+    """Largest DC input, in steps of 0.01 FS, whose settled y1 peak stays within limit."""
+    largest = None
+    for step in range(50, 101):
+        level = step / 100
+        inside = all(np.max(np.abs(loop.run(np.full(600, sign * level * loop.vdd))[1][settle:])) <= limit
+                     for sign in (-1, 1))
+        if not inside:
+            break
+        largest = level
+    return largest
+
+
+def product_margins(result, today):
+    """The fitted gains against the ranges of the OTA in the product."""
     r = result
-    return f"""# Loop gain fit
+    loop = Loop(vdd=VDD_LOW, cf1=r["cf1"], cs2=r["cs2"], cf2=r["cf2"], lsb_divider=r["divider"])
+    range1 = min(-today["ota1"][0], today["ota1"][1])
+    range2 = min(-today["ota2"][0], today["ota2"][1])
+    return dict(range1=range1, range2=range2,
+                window1=usable(today["ota1"]), window2=usable(today["ota2"]),
+                dc_in_range=largest_dc_input(loop, range1),
+                dc_in_window=largest_dc_input(loop, usable(today["ota1"])))
+
+
+def fs(level):
+    return "below 0.50 FS" if level is None else f"{level:.2f} FS"
+
+
+def report(result, swing1, swing2, source, today=None, margins=None):
+    r = result
+    text = f"""# Loop gain fit
 
 This file is written by model/fit_gains.py from {source}; edit the inputs, not this file.
 
@@ -97,6 +126,28 @@ temperature and supply, less 50 mV on each output.
 
 The peaks are taken over a -6 dBFS sine and the DC inputs -0.5, 0.05 and 0.5 FS, after 64 cycles.
 """
+    if today is None:
+        return text
+    m = margins
+    return text + f"""
+## The OTA in the product
+
+The fit above is kept on the ranges it was made with. The OTA in the product measures wider
+ranges in {today['source']}. The table gives the fitted gains
+against them, from the same ideal loop at {VDD_LOW} V. The largest DC input is the largest, in
+steps of 0.01 FS, whose settled y1 peak stays inside the range or the window at either sign.
+
+| figure | OTA1 | OTA2 |
+|---|---|---|
+| linear swing (differential) | {today['ota1'][0]:+.3f} to {today['ota1'][1]:+.3f} V | {today['ota2'][0]:+.3f} to {today['ota2'][1]:+.3f} V |
+| window after margins | +-{m['window1']:.3f} V | +-{m['window2']:.3f} V |
+| peak of the fit's test inputs | {r['y1_peak']:.3f} V | {r['y2_peak']:.3f} V |
+
+| largest DC input | value |
+|---|---|
+| y1 inside OTA1's range | {fs(m['dc_in_range'])} |
+| y1 inside OTA1's window | {fs(m['dc_in_window'])} |
+"""
 
 
 def main(argv):
@@ -106,7 +157,14 @@ def main(argv):
     swing1 = (data["ota1"]["swing_lo_v"], data["ota1"]["swing_hi_v"])
     swing2 = (data["ota2"]["swing_lo_v"], data["ota2"]["swing_hi_v"])
     result = fit(swing1, swing2)
-    Path(argv[2]).write_text(report(result, swing1, swing2, data["source"]))
+    today = margins = None
+    if "product" in data:
+        product = data["product"]
+        today = dict(source=product["source"],
+                     ota1=(product["ota1_swing_lo_v"], product["ota1_swing_hi_v"]),
+                     ota2=(product["ota2_swing_lo_v"], product["ota2_swing_hi_v"]))
+        margins = product_margins(result, today)
+    Path(argv[2]).write_text(report(result, swing1, swing2, data["source"], today, margins))
     print(f"Cf1 = {result['cf1']} Cu, Cs2 = {result['cs2']} Cu, Cf2 = {result['cf2']} Cu, LSB = vdd/{result['divider']}")
 
 

@@ -1,9 +1,10 @@
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from fit_gains import candidate_dividers, fit, usable
+from fit_gains import candidate_dividers, fit, largest_dc_input, usable
 from loop import Loop
 
 SWINGS = Path(__file__).resolve().parent.parent / "model" / "swing_worst.toml"
@@ -45,3 +46,20 @@ def test_loop_defaults_follow_the_worst_swing():
     loop = Loop()
     assert (result["cf1"], result["cs2"], result["cf2"]) == (loop.cf1, loop.cs2, loop.cf2)
     assert result["divider"] == loop.lsb_divider
+
+
+def test_largest_dc_input_follows_the_limit():
+    loop = Loop(vdd=1.08)
+    assert largest_dc_input(loop, 0.1) is None
+    middle = largest_dc_input(loop, 0.35)
+    assert 0.5 <= middle < largest_dc_input(loop, 0.45)
+
+
+def test_largest_dc_input_keeps_y1_inside():
+    loop = Loop(vdd=1.08)
+    level = largest_dc_input(loop, 0.35)
+    _, y1, _ = loop.run(np.full(600, level * loop.vdd))
+    assert np.max(np.abs(y1[64:])) <= 0.35
+    _, y1, _ = loop.run(np.full(600, (level + 0.01) * loop.vdd))
+    _, y1_negative, _ = loop.run(np.full(600, -(level + 0.01) * loop.vdd))
+    assert max(np.max(np.abs(y1[64:])), np.max(np.abs(y1_negative[64:]))) > 0.35

@@ -23,8 +23,26 @@ temperature and supply, less 50 mV on each output.
 | Cs1, Cf1 | 7 Cu, 36 Cu |
 | Cs2, Cf2 | 18 Cu, 14 Cu |
 | DAC units | 7 x Cu on each integrator |
-| y1 peak (ideal loop, 1.08 V) | 0.269 V of +-0.279 V |
-| y2 peak (ideal loop, 1.08 V) | 0.250 V of +-0.372 V |
+| y1 peak (ideal loop, 1.08 V) | 0.266 V of +-0.279 V |
+| y2 peak (ideal loop, 1.08 V) | 0.243 V of +-0.372 V |
 | thresholds | +-0.231 V at 1.08 V |
 
 The peaks are taken over a -6 dBFS sine and the DC inputs -0.5, 0.05 and 0.5 FS, after 64 cycles.
+
+## The OTA in the product
+
+The fit above is kept on the ranges it was made with. The OTA in the product measures wider
+ranges in the ota_swing bench on 656a45a at ss_cold and its crossings of -40 and 85 C, 1.08 and 1.32 V (extracted OTA), worst at ss, 85 C, 1.08 V. The table gives the fitted gains
+against them, from the same ideal loop at 1.08 V. The largest DC input is the largest, in
+steps of 0.01 FS, whose settled y1 peak stays inside the range or the window at either sign.
+
+| figure | OTA1 | OTA2 |
+|---|---|---|
+| linear swing (differential) | -0.413 to +0.413 V | -0.488 to +0.488 V |
+| window after margins | +-0.313 V | +-0.388 V |
+| peak of the fit's test inputs | 0.266 V | 0.243 V |
+
+| largest DC input | value |
+|---|---|
+| y1 inside OTA1's range | 0.84 FS |
+| y1 inside OTA1's window | 0.60 FS |
