@@ -78,8 +78,9 @@ signoff/pending, which CI prints.
 ## Using it
 
 The project needs the `signoff` command (installed on the design machines), ngspice 45 with the
-IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Magic, Netgen and
-KLayout, and Python 3. The Python packages (requirements.txt) are installed by make itself. On a
+IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (the flow's Makefile and its
+ihp-sg13g2 platform), and Python 3. The Python packages (requirements.txt) are installed by make itself. On a
 fresh machine:
 
     make          # builds the logic and runs the whole circuit at typical, three DC inputs
