@@ -215,44 +215,49 @@ capacitor alone, with every noise spectrum halved, gives 83.4 to 83.9 dB.
 
 ### Attempts on the circuit
 
-The attempts below were judged on the model before its noise sequences were drawn
-independently, which read about 2 dB low, and they have not been run again on the repaired
-model.
+Each attempt is a patch in doc/attempts/ that applies with `git apply` to commit ba0b26c; none is
+in the product. The model figures are the repaired model (independent noise streams, design
+review E1) on the block decks of each attempt, run on ba0b26c with the patch applied as
+`signoff sim signoff/spandel.toml model --corner C --samples 10 -j 2` for C = tt, ss_cold and
+ff_hot, with `--schematic` where the attempt changes the OTA. Each sndr is the worst of the ten
+draws at -6 dBFS, with the draw in parentheses. The circuit figures of attempts 2, 3a and 3b
+come from their runs on a3c815b (runs a2_*, a3_* and a3b_* there); the patches change only the
+blocks that those runs exercised, and those runs were not repeated. Those of attempt 4 come from
+runs on ba0b26c with its patch.
 
-Three changes were tried on the circuit, each within the 0.65 mW that the stretch allows and with
-the rows it touches run again. Attempts 2 and 3 are kept as patches in doc/attempts/ and are not in
-the product; the commit a3c815b that they apply to has the model bench's int1 load built from
-top/int2.spice. Each model figure is the worst of the ten fixed-seed draws at tt
-(`signoff sim signoff/spandel.toml model --corner tt --samples 10`), whose worst draw is draw 8
-in each attempt.
+| attempt | change | OTA in the runs | sndr tt | sndr ss_cold | sndr ff_hot | ota1_noise, ktc alone at ff_hot (dBFS, over the draws) | circuit rows | result |
+|---|---|---|---|---|---|---|---|---|
+| 1 (f0e1936, in the product) | OTA input pair 80/0.5 to 160/0.75 um, output sources 27/1 to 54/2 um | extracted | 81.36 (2) | 81.55 (2) | 80.65 (2) | -89.75 to -88.50, -96.05 to -94.94 | every row met in CI; power 0.548 mW | kept; 3.35 dB short at ff_hot |
+| 2 (stretch-2.patch) | every capacitor of int1, int2 and both DACs at twice its area, every switch there twice as wide; OTA currents unchanged | extracted | 82.64 (5) | 83.10 (2) | 82.56 (2) | -91.14 to -90.27, -98.82 to -97.67 | power 0.555 mW; int1_settle 121.9 ns, 127.2 ns at ss_cold, 145.6 ns at its ss_cold crossing; switch_settle 81.6 ns at ss_cold; OTA2 pm 69.2 deg | 1.44 dB short at ff_hot; int1_settle over 135 ns |
+| 3a (stretch-3a.patch) | attempt 2 with the OTA input pair at 320/1.5 um, four times its gate area | schematic | 83.68 (5) | 84.15 (9) | 83.14 (2) | -92.45 to -91.11, -99.26 to -97.67 | int1_settle 157.1 ns at ss, 85 C, 1.32 V | 0.86 dB short at ff_hot; int1_settle over 150 ns |
+| 3b (stretch-3b.patch) | attempt 3a with both OTAs' bias diode at 16/4 um, 1.25 times their currents | schematic | 83.52 (2) | 83.90 (2) | 83.17 (9) | -92.56 to -91.23, -99.26 to -97.67 | power 0.659 mW; int1_settle 108.4 ns, 131.4 ns at the ss_cold crossing on a3c815b, whose int1_step released reset early (E5); on ba0b26c int1_step gives no figure at ss_cold or its crossings, since the step moves OTA1's output common mode by 1.04 to 1.74 mV against the 1 mV that it allows | 0.83 dB short at ff_hot, 0.48 dB at tt |
+| 4 (stretch-4.patch) | int1's capacitors, DAC1's units and their switches at three times their size, int2 and DAC2 as in the product, the input pair of 3a, OTA1 at 15 uA | schematic | 84.31 (2) | 84.79 (9) | 84.15 (2) | -93.88 to -92.28, -102.69 to -98.12 | int1_settle 135.3 ns at ss_cold, 154.3 ns at ss, 85 C, 1.32 V and 150.9 ns at ss, 85 C, 1.08 V, with the step's common-mode check of int1_step taken out; with it in, no corner gives a figure, since the 8/7 FS step moves OTA1's output common mode by 3.3 to 3.8 mV against the 1 mV that the bench allows; power not measured, the power bench stopped at tt on a time step too small at the ibias node (2.73 us) | meets 84 dB on the model; int1_settle over 150 ns |
 
-| attempt | change | OTA1 in the runs | sndr at tt, worst draw | ota1_noise, ktc alone (dBFS; draws 1 to 10 in attempt 1, draw 8 after) | other rows run at tt unless named | result |
-|---|---|---|---|---|---|---|
-| 1 (f0e1936, in the product) | OTA input pair 80/0.5 to 160/0.75 um, output sources 27/1 to 54/2 um | extracted | 79.23 dB (CI 5fbe461) | -90.2 to -89.0, -96.7 to -95.0 | every row met in CI | kept; 4.8 dB short |
-| 2 (stretch-2.patch) | Cu doubled: every capacitor of int1, int2 and both DACs at twice its area, every switch there twice as wide; OTA currents unchanged | extracted | 81.21 dB (81.21 to 81.87) | -90.39, -98.88 | power 0.555 mW; int1_settle 121.9 ns, 127.2 ns at ss_cold, 145.6 ns at its ss_cold crossing (150 allowed); switch_settle 81.6 ns at ss_cold; OTA1 gain 55.9 dB, pm 86.8 deg; OTA2 pm 69.2 deg; clock rows met | 2.8 dB short |
-| 3a (stretch-3a.patch) | attempt 2 with the OTA input pair at 320/1.5 um, four times its gate area | schematic | 81.58 dB (81.58 to 82.65) | -92.37, -98.88 | int1_settle 157.1 ns at the ss_cold crossing of 85 C and 1.32 V: missed; OTA1 pm 84.2 deg, OTA2 pm 74.7 deg | settling missed |
-| 3b (stretch-3b.patch) | attempt 3a with both OTAs' bias diode at 16/4 um, 1.25 times their currents | schematic | 81.88 dB (81.88 to 82.59) | -91.96, -98.88 | int1_settle 108.4 ns, 131.4 ns at the ss_cold crossing; power 0.659 mW: over the 0.65 mW of the stretch | 2.1 dB short, and over its power |
+The runs behind the table: the worktrees of each attempt hold build/model_tt, model_ss_cold and
+model_ff_hot; attempt 4 also build/step_ss_cold, build/stepnc_ss_cold (int1_step at ss_cold and
+its four crossings, `--schematic`, the deck's common-mode check taken out for that run only) and
+build/power_tt, and attempt 3b's build/step_ss_cold. They are not committed.
 
-Attempt 2's runs: build/a2_model_tt, a2_step_tt, a2_step_ss_cold, a2_sw_ss, a2_power, a2_int1_ac,
-a2_int2_ac and a2_clkgen; attempt 3a's a3_model_tt, a3_step_tt, a3_step_ss_cold, a3_int1_ac and
-a3_int2_ac; attempt 3b's a3b_model_tt, a3b_step_tt, a3b_step_ss_cold, a3b_step_ff_hot and
-a3b_power, all with `--samples 0` except the model runs, and `--schematic` in attempt 3. Only tt
-was run for the sndr figures, since the stretch row is missed there. The clkgen bench drives its
-own fixed load, so it does not see the doubled switch gates.
+On the repaired model the attempts gain 1.3 to 2.5 dB over the figures first recorded for them,
+which were judged on the model of E1 (81.21, 81.58 and 81.88 dB at tt for attempts 2, 3a and 3b).
+Twice the unit capacitor halves ph1 kT/C and the white part of OTA1's noise and gives about 1.3 dB
+(attempt 2). Four times the pair's gate area takes OTA1's flicker down and gives about 0.8 dB
+more (attempt 3a), but the pair's capacitance lowers the feedback factor and int1 no longer
+settles in 150 ns at ss, 85 C, 1.32 V. A quarter more current restores the settling at 0.659 mW
+(attempt 3b) on the earlier int1_step deck, and leaves ff_hot 0.83 dB short, since its worst draw is set by OTA1's noise
+(-91.2 to -92.6 dBFS) together with the quantization floor (-96.1 dBFS). Three times the unit
+capacitor in int1 alone (attempt 4) takes OTA1's noise to -92.3 to -93.9 dBFS at ff_hot and meets 84 dB
+at every corner on the model, but its step at ss, 85 C settles in 151 to 154 ns with 1.5 times
+OTA1's current, and its output common mode moves by 3.3 to 3.8 mV over the step (0.07 to 0.73 mV
+in the product at the three corners); the OTA's switched-capacitor common-mode feedback was sized
+for the product's load and was not resized in this attempt. Scaling the settling time with the
+tail current alone, 135 ns there would take about 1.8 times OTA1's first current, and the
+common-mode feedback would have to be sized for the load, which also means a redrawn OTA.
 
-Doubling Cu halved ph1 kT/C (-96.2 to -98.9 dBFS in draw 8 at tt, against CI ce48eab) and the
-folded white part of OTA1's noise, and gave 2 dB. OTA1's in-band noise fell only from -89.0 to
--90.4 dBFS, because its flicker does not scale with
-Cu. Four times the pair's gate area cut it by 2 dB more, but the pair's capacitance lowers the
-feedback factor, and int1_settle rose past 150 ns at ss_cold, 85 C and 1.32 V. A quarter more
-current restored the settling and took the power to 0.659 mW, and the SNDR rose only 0.3 dB.
-With OTA1's noise left out entirely the model gives 87.9 dB (attempt 3b, draw 8) and with ph1
-kT/C left out 84.5 dB, so the stretch needs both cut further. That would take Cu at four times
-its first value with about twice the OTA current to settle it, about 0.86 mW since the two OTAs
-draw 0.31 mW of attempt 1's 0.548 mW, or chopping or correlated double sampling in OTA1, a change
-of architecture. Within the 0.65 mW of the stretch the best figure that holds every row run is
-attempt 2's 81.2 dB. The stretch row stays missed. The product keeps attempt 1, which meets every
-row at every corner in CI: attempt 2 does not reach the stretch, doubles the area of every
-capacitor, leaves int1_settle 4 ns of margin at its worst crossing
-against 72 ns in the product (77.7 ns at the ss_cold crossings, CI 5fbe461), and was run at tt for
-most of its rows.
+Attempts 2, 3a and 3b, the three recorded attempts, all miss on the repaired model, and attempt
+4 misses int1_settle. The stretch row therefore stays missed, and the product keeps attempt 1.
+Its best figure among the three recorded attempts is attempt 3b's 83.17 dB in the worst draw at
+ff_hot (83.52 dB at tt), at 0.659 mW, with int1_settle 131.4 ns at its worst crossing on the
+earlier int1_step deck and no figure on today's, whose step moves OTA1's common mode too far. Its
+Schreier figure of merit, the worst-draw SNDR over the corners plus 10 log10 of 22 kHz over the
+power at tt, is 158.4 dB against 156.7 dB for the product (80.65 dB at 0.548 mW).
