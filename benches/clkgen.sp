@@ -22,8 +22,8 @@ cl10 ph2db 0 300f
 * comparators (drain, source and bulk on the rail that turns each off)
 xgph1 0 ph1 0 0 sg13_lv_nmos w=40u l=0.13u
 xgph1b vdd ph1b vdd vdd sg13_lv_pmos w=32u l=0.13u
-xgph1d 0 ph1d 0 0 sg13_lv_nmos w=109.2u l=0.13u
-xgph1db vdd ph1db vdd vdd sg13_lv_pmos w=189u l=0.13u
+xgph1d 0 ph1d 0 0 sg13_lv_nmos w=116.2u l=0.13u
+xgph1db vdd ph1db vdd vdd sg13_lv_pmos w=208.4u l=0.13u
 xgph2 0 ph2 0 0 sg13_lv_nmos w=72u l=0.13u
 xgph2b vdd ph2b vdd vdd sg13_lv_pmos w=64u l=0.13u
 xgph2d 0 ph2d 0 0 sg13_lv_nmos w=104u l=0.13u

@@ -51,7 +51,7 @@ def dac_deck(header, netlist, vdd):
             measures.append(f"meas tran qp{j}_{dac} integ i(vtp{dac}) {window}")
             measures.append(f"meas tran qn{j}_{dac} integ i(vtn{dac}) {window}")
     template = (ROOT / "benches" / "dac_units.sp.in").read_text()
-    return template.format(header=header, netlist=netlist, vdd=vdd, vdd_quarter=vdd / 4,
+    return template.format(header=header, netlist=netlist, vdd=vdd, vdd_quarter=vdd / 4, vdd_half=vdd / 2,
                            sources="\n".join(sources), measures="\n".join(measures),
                            stop=(UNITS + 1) * STEP_NS + 5)
 

@@ -39,8 +39,11 @@ xb1a n1 ph1b vdd vss clkgen_buf
 xb1b ph1b ph1 vdd vss clkgen_buf
 xd1a ph1 d1a vdd vss clkgen_inv
 xd1b d1a d1b vdd vss clkgen_delay
-xb1c d1b ph1db vdd vss clkgen_buf
-xb1d ph1db ph1d vdd vss clkgen_buf
+* ph1db and ph1d carry the most gate of any phase (203 and 116 um, with the dac pairs' shorts and
+* common-mode switches), so their buffers are a third wider: with the phase buffer ph1 falling to
+* ph2 rising took 12.04 ns at ss, 85 C, 1.08 V, against at most 12, and 11.60 ns with these
+xb1c d1b ph1db vdd vss clkgen_drv
+xb1d ph1db ph1d vdd vss clkgen_drv
 xd1c ph1d d1c vdd vss clkgen_guard
 xd1d d1c d1d vdd vss clkgen_guard
 xd1e d1d d1e vdd vss clkgen_guard
@@ -85,6 +88,12 @@ xc6 clk_logic vss cparasitic c=5f
 xmp y a vdd vdd sg13_lv_pmos w=6u l=0.18u
 xmn y a vss vss sg13_lv_nmos w=2u l=0.13u
 .ends clkgen_buf
+
+* phase buffer a third wider, for the delayed ph1 pair
+.subckt clkgen_drv a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=8u l=0.18u
+xmn y a vss vss sg13_lv_nmos w=2.67u l=0.13u
+.ends clkgen_drv
 
 * small inverter, pmos lengthened for leakage as in the buffer
 .subckt clkgen_inv a y vdd vss

@@ -27,7 +27,7 @@ xcsn topn botn cap_cmim w=30.51u l=30.51u
 xcfp sump outp cap_cmim w=69.27u l=69.27u
 xcfn sumn outn cap_cmim w=69.27u l=69.27u
 
-xdac d0 d1 d2 d3 d4 d5 d6 ph1d ph1db ph2d ph2db topp topn vdd vss dac
+xdac d0 d1 d2 d3 d4 d5 d6 ph1d ph1db ph2d ph2db topp topn vcm vdd vss dac
 
 * sump drives outp through the inverting input
 xota sumn sump outp outn vcm ph1 ph1b ph2 ph2b ibias en vdd vss ota

@@ -28,7 +28,7 @@ xcsn topn botn cap_cmim w=48.96u l=48.96u
 xcfp sump outp cap_cmim w=43.17u l=43.17u
 xcfn sumn outn cap_cmim w=43.17u l=43.17u
 
-xdac d0 d1 d2 d3 d4 d5 d6 ph1d ph1db ph2d ph2db topp topn vdd vss dac
+xdac d0 d1 d2 d3 d4 d5 d6 ph1d ph1db ph2d ph2db topp topn vcm vdd vss dac
 
 * sump drives outp through the inverting input
 xota sumn sump outp outn vcm ph1 ph1b ph2 ph2b ibias en vdd vss ota
