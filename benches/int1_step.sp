@@ -24,12 +24,13 @@ rvcmi vcmi_s vcmi 500
 xdcm vcm 0 cap_cmim w=20u l=20u
 xdcmi vcmi 0 cap_cmim w=20u l=20u
 
-* the cmfb halves its error every cycle after the release, from about 0.1 V, so the input first
-* balances dac code three (-1/7 of full scale, no charge a cycle) for ten cycles. Full scale then
+* the cmfb takes a third to a half off its error every cycle after the release, from about 0.1 V,
+* so the input first balances dac code three (-1/7 of full scale, no charge a cycle) for twenty
+* cycles: after ten the common mode still moved 0.16 mV a cycle at ss, -40 C, 1.32 V. Full scale then
 * arrives in the ph2 before the step, against the same code: 8/7 of full scale, the larger step.
-vinp vinps 0 pwl(0 {vdd*6/14} 4527.65n {vdd*6/14} 4528.15n {vdd})
+vinp vinps 0 pwl(0 {vdd*6/14} 8078.75n {vdd*6/14} 8079.25n {vdd})
 rinp vinps vinp 50
-vinn vinns 0 pwl(0 {vdd*8/14} 4527.65n {vdd*8/14} 4528.15n 0)
+vinn vinns 0 pwl(0 {vdd*8/14} 8078.75n {vdd*8/14} 8079.25n 0)
 rinn vinns vinn 50
 vd0 d0 0 {vdd}
 vd1 d1 0 {vdd}
@@ -62,16 +63,16 @@ set num_threads=1
 * floating plates need a dc path for the operating point
 option rshunt=1e10
 save v(outp) v(outn) v(ph2) v(vdd) v(vcm)
-tran 1n 4981.5n 4555n
+tran 1n 8532.6n 7600n
 let half = v(vdd)[0]/2
 let y = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2 - v(vcm)
 
-* the step's ph2, in the fourteenth cycle
+* the step's ph2, in the twenty-fourth cycle
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(ph2)=$&half rise=1 td=4671n
-meas tran t_fall when v(ph2)=$&half fall=1 td=4671n
+meas tran t_rise when v(ph2)=$&half rise=1 td=8222.1n
+meas tran t_fall when v(ph2)=$&half fall=1 td=8222.1n
 if t_rise < 0
   echo "error: no ph2 rise in the step cycle"
   quit 1
@@ -82,23 +83,29 @@ if t_fall < t_rise
 end
 let t_end = t_fall - 1n
 
-* output common mode at the end of the ph2 before the step against the end of the step's ph2;
-* the hold network in ph1 sits elsewhere, so both are taken in ph2
+* output common mode at the ends of the two ph2 before the step and of the step's ph2; the hold
+* network in ph1 sits elsewhere, so all are taken in ph2. The cmfb settles geometrically, so a move
+* under 0.1 mV over the last cycle before the step leaves it well within 1 mV of its settled value;
+* the step's own charge then moves it too (cm_step_mv, about 1 mV), which is not settling
 let t_before = -1
-meas tran t_before when v(ph2)=$&half fall=1 td=4555n
+meas tran t_before when v(ph2)=$&half fall=1 td=8106.1n
 if t_before > t_rise
   echo "error: no ph2 fall before the step"
   quit 1
 end
 let t_before_end = t_before - 1n
+let t_earlier_end = t_before_end - 355.11n
+meas tran cm_earlier find cm at=t_earlier_end
 meas tran cm_before find cm at=t_before_end
 meas tran cm_final find cm at=t_end
-let cm_offset_mv = cm_final*1e3
-let cm_unsettled_mv = (cm_before - cm_final)*1e3
+let cm_offset_mv = cm_before*1e3
+let cm_unsettled_mv = (cm_before - cm_earlier)*1e3
+let cm_step_mv = (cm_final - cm_before)*1e3
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "cm_unsettled_mv = $&cm_unsettled_mv"
-if abs(cm_unsettled_mv) > 1
-  echo "error: the output common mode is not within 1 mV of its settled value at the step"
+echo "cm_step_mv = $&cm_step_mv"
+if abs(cm_unsettled_mv) > 0.1
+  echo "error: the output common mode still moved by more than 0.1 mV over the cycle before the step"
   quit 1
 end
 
