@@ -272,12 +272,14 @@ until then they are open and listed in signoff/pending as ota_drawing_repairs.
      - int1_step released reset while the output common mode was still 0.08 V above its
        settled value, which made the extracted step look faster than the schematic.
      - moderate
-     - Reset is released at the fourth ph1 and ten balanced cycles run before the step. The
-       deck prints the output common mode's movement over the step's ph2 and fails above 1 mV.
-       The settled common mode sits above vcm by the CMFB offset of E17, so the criterion is
-       1 mV of its settled value, not of vcm.
-     - int1_settle and cm_unsettled_mv at every corner and crossing, schematic and extracted
-       (datasheet)
+     - Reset is released at the fourth ph1 and twenty balanced cycles run before the step. The
+       deck fails if the output common mode moved by more than 0.1 mV over the last cycle
+       before the step, which leaves it well within 1 mV of its settled value, and prints the
+       step's own common-mode move apart (up to 1 mV; a check of 1 mV over the step's ph2
+       mistook that move for settling). The settled common mode sits above vcm by the CMFB
+       offset of E17, so the criterion is its settled value, not vcm.
+     - int1_settle, cm_unsettled_mv and cm_step_mv at every corner and crossing, schematic and
+       extracted (datasheet)
    * - E6
      - The OTA's drawing is not mirror-symmetric (outp 115.7 fF against outn 105.0 fF).
      - moderate
@@ -331,8 +333,10 @@ until then they are open and listed in signoff/pending as ota_drawing_repairs.
      - int1's summing-node common mode climbed from vcmi to about 0.6 V, because DAC1's code
        and pointer reached its drivers before ph2d had turned them off.
      - serious
-     - lat and clk_logic rise behind ph2d through a guard and a delay stage
-       (doc/failures/dc-summing-common-mode.md).
+     - lat and clk_logic rise behind ph2d through a guard and a delay stage. The common mode
+       that remained (int2's summing nodes 52.6 mV from vcmi at ss_cold) came from the DAC
+       pairs floating in ph1, so each pair is now held at vcm through ph1, with the ph1d
+       buffers a third wider for the extra gate (doc/failures/dc-summing-common-mode.md).
      - code_after_ph2d and its crossings row in the clkgen bench; summing_cm1, summing_cm2 and
        their drift rows in every dc run; the two 420-cycle dc runs of make crossings
    * - E16
