@@ -230,13 +230,13 @@ runs on ba0b26c with its patch.
 | 1 (f0e1936, in the product) | OTA input pair 80/0.5 to 160/0.75 um, output sources 27/1 to 54/2 um | extracted | 81.36 (2) | 81.55 (2) | 80.65 (2) | -89.75 to -88.50, -96.05 to -94.94 | every row met in CI; power 0.548 mW | kept; 3.35 dB short at ff_hot |
 | 2 (stretch-2.patch) | every capacitor of int1, int2 and both DACs at twice its area, every switch there twice as wide; OTA currents unchanged | extracted | 82.64 (5) | 83.10 (2) | 82.56 (2) | -91.14 to -90.27, -98.82 to -97.67 | power 0.555 mW; int1_settle 121.9 ns, 127.2 ns at ss_cold, 145.6 ns at its ss_cold crossing; switch_settle 81.6 ns at ss_cold; OTA2 pm 69.2 deg | 1.44 dB short at ff_hot; int1_settle over 135 ns |
 | 3a (stretch-3a.patch) | attempt 2 with the OTA input pair at 320/1.5 um, four times its gate area | schematic | 83.68 (5) | 84.15 (9) | 83.14 (2) | -92.45 to -91.11, -99.26 to -97.67 | int1_settle 157.1 ns at ss, 85 C, 1.32 V | 0.86 dB short at ff_hot; int1_settle over 150 ns |
-| 3b (stretch-3b.patch) | attempt 3a with both OTAs' bias diode at 16/4 um, 1.25 times their currents | schematic | 83.52 (2) | 83.90 (2) | 83.17 (9) | -92.56 to -91.23, -99.26 to -97.67 | power 0.659 mW; int1_settle 108.4 ns, 131.4 ns at the ss_cold crossing on a3c815b, whose int1_step released reset early (E5); on ba0b26c int1_step gives no figure at ss_cold or its crossings, since the step moves OTA1's output common mode by 1.04 to 1.74 mV against the 1 mV that it allows | 0.83 dB short at ff_hot, 0.48 dB at tt |
-| 4 (stretch-4.patch) | int1's capacitors, DAC1's units and their switches at three times their size, int2 and DAC2 as in the product, the input pair of 3a, OTA1 at 15 uA | schematic | 84.31 (2) | 84.79 (9) | 84.15 (2) | -93.88 to -92.28, -102.69 to -98.12 | int1_settle 135.3 ns at ss_cold, 154.3 ns at ss, 85 C, 1.32 V and 150.9 ns at ss, 85 C, 1.08 V, with the step's common-mode check of int1_step taken out; with it in, no corner gives a figure, since the 8/7 FS step moves OTA1's output common mode by 3.3 to 3.8 mV against the 1 mV that the bench allows; power not measured, the power bench stopped at tt on a time step too small at the ibias node (2.73 us) | meets 84 dB on the model; int1_settle over 150 ns |
+| 3b (stretch-3b.patch) | attempt 3a with both OTAs' bias diode at 16/4 um, 1.25 times their currents | schematic | 83.52 (2) | 83.90 (2) | 83.17 (9) | -92.56 to -91.23, -99.26 to -97.67 | power 0.659 mW (a3c815b); int1_settle 104.5 ns at ss_cold and 122.8 ns at ss, 85 C, 1.08 V on the int1_step deck of 72bdf19 (131.4 ns at the ss_cold crossing on a3c815b, whose deck released reset early, E5) | 0.83 dB short at ff_hot, 0.48 dB at tt |
+| 4 (stretch-4.patch) | int1's capacitors, DAC1's units and their switches at three times their size, int2 and DAC2 as in the product, the input pair of 3a, OTA1 at 15 uA | schematic | 84.31 (2) | 84.79 (9) | 84.15 (2) | -93.88 to -92.28, -102.69 to -98.12 | int1_settle 135.3 ns at ss_cold, 154.3 ns at ss, 85 C, 1.32 V and 150.9 ns at ss, 85 C, 1.08 V, on the patch's deck of twenty balanced cycles with its common-mode check taken out for that run; the 8/7 FS step moves OTA1's output common mode by 3.3 to 3.8 mV (0.34 to 0.97 mV in the product), which the check of that deck, 1 mV over the step's ph2, took for unsettled common mode; power not measured, the power bench stopped at tt on a time step too small at the ibias node (2.73 us) | meets 84 dB on the model; int1_settle over 150 ns |
 
 The runs behind the table: the worktrees of each attempt hold build/model_tt, model_ss_cold and
 model_ff_hot; attempt 4 also build/step_ss_cold, build/stepnc_ss_cold (int1_step at ss_cold and
 its four crossings, `--schematic`, the deck's common-mode check taken out for that run only) and
-build/power_tt, and attempt 3b's build/step_ss_cold. They are not committed.
+build/power_tt, and attempt 3b's build/step_ss_cold (the int1_step deck of 72bdf19, `--schematic`, ss_cold and its four crossings). They are not committed.
 
 On the repaired model the attempts gain 1.3 to 2.5 dB over the figures first recorded for them,
 which were judged on the model of E1 (81.21, 81.58 and 81.88 dB at tt for attempts 2, 3a and 3b).
@@ -244,20 +244,20 @@ Twice the unit capacitor halves ph1 kT/C and the white part of OTA1's noise and 
 (attempt 2). Four times the pair's gate area takes OTA1's flicker down and gives about 0.8 dB
 more (attempt 3a), but the pair's capacitance lowers the feedback factor and int1 no longer
 settles in 150 ns at ss, 85 C, 1.32 V. A quarter more current restores the settling at 0.659 mW
-(attempt 3b) on the earlier int1_step deck, and leaves ff_hot 0.83 dB short, since its worst draw is set by OTA1's noise
+(attempt 3b; 122.8 ns at ss, 85 C, 1.08 V), and leaves ff_hot 0.83 dB short, since its worst draw is set by OTA1's noise
 (-91.2 to -92.6 dBFS) together with the quantization floor (-96.1 dBFS). Three times the unit
 capacitor in int1 alone (attempt 4) takes OTA1's noise to -92.3 to -93.9 dBFS at ff_hot and meets 84 dB
 at every corner on the model, but its step at ss, 85 C settles in 151 to 154 ns with 1.5 times
-OTA1's current, and its output common mode moves by 3.3 to 3.8 mV over the step (0.07 to 0.73 mV
-in the product at the three corners); the OTA's switched-capacitor common-mode feedback was sized
-for the product's load and was not resized in this attempt. Scaling the settling time with the
+OTA1's current, and the step moves its output common mode by 3.3 to 3.8 mV (0.34 to 0.97 mV in
+the product, schematic); the OTA's switched-capacitor common-mode feedback was sized for the
+product's load and was not resized in this attempt. Scaling the settling time with the
 tail current alone, 135 ns there would take about 1.8 times OTA1's first current, and the
 common-mode feedback would have to be sized for the load, which also means a redrawn OTA.
 
 Attempts 2, 3a and 3b, the three recorded attempts, all miss on the repaired model, and attempt
 4 misses int1_settle. The stretch row therefore stays missed, and the product keeps attempt 1.
 Its best figure among the three recorded attempts is attempt 3b's 83.17 dB in the worst draw at
-ff_hot (83.52 dB at tt), at 0.659 mW, with int1_settle 131.4 ns at its worst crossing on the
-earlier int1_step deck and no figure on today's, whose step moves OTA1's common mode too far. Its
+ff_hot (83.52 dB at tt), at 0.659 mW, with int1_settle 122.8 ns at its worst ss_cold crossing
+(tt and ff_hot not rerun on today's deck). Its
 Schreier figure of merit, the worst-draw SNDR over the corners plus 10 log10 of 22 kHz over the
 power at tt, is 158.4 dB against 156.7 dB for the product (80.65 dB at 0.548 mW).
