@@ -63,7 +63,7 @@ set num_threads=1
 * floating plates need a dc path for the operating point
 option rshunt=1e10
 save v(outp) v(outn) v(ph2) v(vdd) v(vcm)
-tran 1n 8532.6n 7600n
+tran 1n 8532.6n 7200n
 let half = v(vdd)[0]/2
 let y = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2 - v(vcm)
@@ -83,10 +83,12 @@ if t_fall < t_rise
 end
 let t_end = t_fall - 1n
 
-* output common mode at the ends of the two ph2 before the step and of the step's ph2; the hold
-* network in ph1 sits elsewhere, so all are taken in ph2. The cmfb settles geometrically, so a move
-* under 0.1 mV over the last cycle before the step leaves it well within 1 mV of its settled value;
-* the step's own charge then moves it too (cm_step_mv, about 1 mV), which is not settling
+* output common mode at the ends of ph2 two and three cycles before the step, before the input
+* moves, and at the end of the step's ph2; the hold network in ph1 sits elsewhere, so all are taken
+* in ph2. The cmfb settles geometrically, so a move under 0.1 mV over that cycle leaves it well
+* within 1 mV of its settled value. The input's full-scale move and the step's own charge then move
+* it too (cm_step_mv, about 1 mV), which is not settling: at ff, 85 C, 1.08 V the input's move alone
+* took 0.1 mV in the ph2 in which it arrives
 let t_before = -1
 meas tran t_before when v(ph2)=$&half fall=1 td=8106.1n
 if t_before > t_rise
@@ -94,18 +96,19 @@ if t_before > t_rise
   quit 1
 end
 let t_before_end = t_before - 1n
-let t_earlier_end = t_before_end - 355.11n
+let t_settled_end = t_before_end - 355.11n
+let t_earlier_end = t_before_end - 710.22n
 meas tran cm_earlier find cm at=t_earlier_end
-meas tran cm_before find cm at=t_before_end
+meas tran cm_settled find cm at=t_settled_end
 meas tran cm_final find cm at=t_end
-let cm_offset_mv = cm_before*1e3
-let cm_unsettled_mv = (cm_before - cm_earlier)*1e3
-let cm_step_mv = (cm_final - cm_before)*1e3
+let cm_offset_mv = cm_settled*1e3
+let cm_unsettled_mv = (cm_settled - cm_earlier)*1e3
+let cm_step_mv = (cm_final - cm_settled)*1e3
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "cm_unsettled_mv = $&cm_unsettled_mv"
 echo "cm_step_mv = $&cm_step_mv"
 if abs(cm_unsettled_mv) > 0.1
-  echo "error: the output common mode still moved by more than 0.1 mV over the cycle before the step"
+  echo "error: the output common mode still moved by more than 0.1 mV in a cycle before the input moved"
   quit 1
 end
 
