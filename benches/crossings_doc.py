@@ -41,8 +41,10 @@ def section(folder, name, code, arguments, commit):
 def document(folder, status):
     parts = ["# Crossings\n",
              "Written by benches/crossings_doc.py from the tables of `make crossings` "
-             "(build/crossings); do not edit by hand. The first sections are one condition each, with "
-             "the shortest bench of every block, where the thresholds take 2 mismatch samples. The "
+             "(build/crossings); do not edit by hand. Each section is one case of the status file; a "
+             "case of make crossings that the file does not list was not run for it. Sections named "
+             "after a crossing hold one condition each, with the shortest bench of every block, where "
+             "the thresholds take 2 mismatch samples. The "
              "sections named q30_ run the quantizer again with 30 samples, and the sections named dc_ "
              "are whole-circuit runs of the dc bench. A mean +- 3 sigma from 2 samples is a rough "
              "figure, so a threshold row is judged by the 30-sample run where there is one.\n",

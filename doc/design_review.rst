@@ -273,10 +273,10 @@ until then they are open and listed in signoff/pending as ota_drawing_repairs.
        settled value, which made the extracted step look faster than the schematic.
      - moderate
      - Reset is released at the fourth ph1 and twenty balanced cycles run before the step. The
-       deck fails if the output common mode moved by more than 0.1 mV over the last cycle
-       before the step, which leaves it well within 1 mV of its settled value, and prints the
-       step's own common-mode move apart (up to 1 mV; a check of 1 mV over the step's ph2
-       mistook that move for settling). The settled common mode sits above vcm by the CMFB
+       deck fails if the output common mode moved by more than 0.1 mV over a cycle before the
+       input moves, which leaves it well within 1 mV of its settled value, and prints the move
+       that the input and the step themselves make apart (up to 1 mV; a check of 1 mV over the
+       step's ph2 mistook that move for settling). The settled common mode sits above vcm by the CMFB
        offset of E17, so the criterion is its settled value, not vcm.
      - int1_settle, cm_unsettled_mv and cm_step_mv at every corner and crossing, schematic and
        extracted (datasheet)

@@ -74,5 +74,76 @@ less vcmi, and the slope of that line.
 | ss_cold, -0.5 | 48dbfe7 | 25.94 | +0.018 | 39.69 | +0.030 | 0.0364 |
 | ss_cold, 0.05 | 48dbfe7 | 48.88 | +0.064 | 52.57 | -0.010 | 0.0194 |
 
-int1's summing nodes no longer climb to 0.6 V. They still sit 13 to 49 mV above vcmi and move
-slowly, and int2's reach 52.6 mV at ss_cold with dcin 0.05, over the 50 mV row.
+int1's summing nodes no longer climb to 0.6 V. They still sat 13 to 49 mV above vcmi and moved
+slowly, and int2's reached 52.6 mV at ss_cold with dcin 0.05, over the 50 mV row (52.57 mV again
+on 1f2fd77, with 48.88 mV and a slope of +0.064 mV a cycle on int1).
+
+## The common mode that remained
+
+### Charge account
+A probe run (plain ngspice on the dc deck of ss_cold, dcin 0.05, on 1f2fd77, stopped at 16 us,
+with the summing nodes, both plates of Cs1 and Cs2 and the bottom plates of units 0, 3 and 6 of
+each DAC saved) gives, every third cycle, in mV:
+
+| cycle, counted in ph2 from the first | int1 summing nodes less vcmi, end of ph2 | DAC1 bottom plates less vdd/2, end of ph1 | int2 summing nodes less vcmi | DAC2 bottom plates less vdd/2 |
+|---|---|---|---|---|
+| 3 | 37.4 | -43.5 to -42.4 | 43.1 | -59.9 to -57.6 |
+| 12 | 25.7 | -34.7 to -31.1 | 39.0 | -59.7 to -52.5 |
+| 24 | 31.8 | -38.8 to -37.6 | 45.9 | -63.1 to -60.7 |
+| 36 | 36.3 | -44.7 to -41.0 | 49.2 | -69.3 to -62.1 |
+
+At the end of ph2 every DAC plate sits on its rail (common mode vdd/2 within 0.01 mV), and the top
+plates reach vcmi in ph1 within 0.01 mV. The DAC pairs' common mode in ph1, though, sits 31 to
+69 mV below vdd/2, and it grows with the summing nodes' offset. When ph1 rises, ph2d has already
+turned the DAC drivers off and ph1d has not yet shorted the pair, so both plates float and follow
+their top plates down from the summing nodes to vcmi. The short then keeps that common mode through
+ph1, and the next ph2 drives the plates back to the rails and returns the same charge to the
+summing nodes. The DAC capacitors thus carry their common-mode charge unchanged through the reset
+of their top plates, and so do Cs1 and Cs2, whose bottom plates float, shorted, in ph2. Only the
+plates' own wiring and junction capacitance, about 7 % of a unit, pulls the summing nodes back to
+vcmi: with k the fraction by which a floating bottom plate follows its top plate and d the
+common-mode charge that the switches leave each cycle, referred to the DAC's capacitance, the
+summing nodes settle at d / (1 - k) from vcmi, about 14 d, at about 1 % a cycle. A few mV of charge
+injection each cycle thus holds them tens of mV away, and they reach it only over hundreds of
+cycles.
+
+### Second fix
+The shorted DAC pair is held at vcm through ph1 (blocks/dac.spice, xcm1 and xcm2: a 0.5 um nmos on
+ph1d and a 1/0.18 um pmos on ph1db from bp to vcm; the short takes it to bn). The pair's common mode
+in ph1 is then that of the rails in ph2, each unit's capacitors are reset in common mode with their
+top plates, and the summing nodes' offset becomes that of vcm from vdd/2 and of the switches'
+charge, without the factor 1 / (1 - k). The extra gate on ph1d and ph1db (7 and 14 um over both
+DACs) took ph1 falling to ph2 rising to 12.04 ns at ss, 85 C, 1.08 V in the clkgen bench, over its
+12 ns, so the two buffers that drive ph1db and ph1d are a third wider (blocks/clkgen.spice,
+clkgen_drv), which gave 11.60 ns there. With the pmos at 0.13 um the dc run at ss_cold stopped in
+the supply ramp on a time step too small (0.574 us); at 0.18 um, as in the clock buffers, it runs.
+
+### Runs after the second fix
+`signoff sim signoff/spandel.toml dc --corner CORNER` (ss_cold, all three inputs, run fix_ss_cold)
+and `--samples 0 --at dcin=0.05` at tt and at ss, 85 C, 1.08 V (the latter through
+benches/crossings.toml), schematic with the extracted OTA. The runs at tt and at ss, 85 C, 1.08 V
+were made on the working tree of 3c2dcc9 before its pmos was lengthened to 0.18 um and before the
+wider ph1d buffers; the ss_cold runs are 3c2dcc9 itself. Common modes less vcmi at the end of the
+run, and their slopes, as above.
+
+| corner, dcin | int1 (mV) | int1 slope (mV a cycle) | int2 (mV) | int2 slope (mV a cycle) | code error (%FS) |
+|---|---|---|---|---|---|
+| tt, 0.05 | 6.12 | -0.001 | 13.09 | -0.001 | 0.0073 |
+| ss, 85 C, 1.08 V, 0.05 | 2.22 | -0.004 | 7.93 | -0.004 | 0.0073 |
+| ss_cold, -0.5 | 2.45 | +0.001 | 6.74 | +0.000 | 0.0486 |
+| ss_cold, 0.05 | 3.25 | +0.001 | 3.20 | -0.007 | 0.0170 |
+| ss_cold, 0.5 | 0.42 | -0.003 | 3.45 | -0.004 | 0.0121 |
+
+Both integrators' summing nodes now sit within 14 mV of vcmi and move by less than 0.01 mV a
+cycle. The two 420-cycle runs of make crossings (`signoff sim benches/crossings.toml dc --samples 0
+--corner ss_cold --at dcin=0.05 --at cycles=420`, and the same at 85 C and 1.08 V; 3c2dcc9,
+doc/crossings.md) judge the last 96 codes, after 319 skipped:
+
+| condition | int1 (mV) | int1 slope | int2 (mV) | int2 slope | code error (%FS) | model_match (%FS) | dwa errors | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 3.27 | -0.000 | 3.07 | +0.004 | 0.0292 | 0.0486 | 0 of 418 cycles | 4491 s |
+| ss, 85 C, 1.08 V | 1.73 | -0.002 | 7.70 | -0.002 | 0.0194 | 0.0000 | 0 of 418 cycles | 4099 s |
+
+Both have settled, and every dc row is met over the last 96 codes. The run at 85 C logged 417
+d_cosim time reversals of at most 3.80 ps, inside the 10 ps that the dc bench accepts
+(doc/failures/dc-cosim-time-reversal.md); the 125-cycle runs at 85 C and 1.08 V logged 113 to 115.
