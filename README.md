@@ -25,55 +25,62 @@ through data-weighted averaging. The first integrator's OTA with its CMFB is dra
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/spandel.toml` and
-`signoff run signoff/ota.toml` on commit 5fbe461 in a clean clone, which ended in SIGNOFF PASS for
-both. Each is the worst value at its corner, over the mismatch draws, DC inputs or crossings that
-the row names. "Extracted" is the OTA's extracted netlist (capacitance only) inside the schematic
-of the rest, "schematic" is the transistor netlist with estimated wire loads, and "model" is the
-loop model of model/loop.py (doc/model.md), with the OTA curves, settling, DAC and threshold
-mismatch, kT/C and OTA noise estimated from .noise, fed by block simulations at the same corner
-and draw. doc/datasheet.md gives every row with the run that made it, the OTA's schematic and
-extracted figures side by side, and the main curves.
+The figures below come from the CI run on commit abb5fec in a clean clone (`.ci/run`, which runs
+`signoff run signoff/ota.toml` and `signoff run signoff/spandel.toml`). signoff/ota.toml ended in
+SIGNOFF PASS. signoff/spandel.toml ended in SIGNOFF FAIL on three items: switch_settle and its
+crossings (missed at ss_cold, where the DAC pairs' new vcm hold settles in 164.8 ns against
+100 ns), pd_current (not measured: the pd run at ff_hot stopped on a time step too small), and the
+dac_bit_swap fault, whose patch no longer applied to the DAC's new port list. The first two are in
+signoff/pending; the fault's patch is mended after that run, and CI has not been run again since.
+So this revision is not signed off. Each figure is the worst value at its corner, over the mismatch
+draws, DC inputs or crossings that the row names. "Extracted" is the OTA's extracted netlist
+(capacitance only) inside the schematic of the rest, "schematic" is the transistor netlist with
+estimated wire loads, and "model" is the loop model of model/loop.py (doc/model.md), fed by block
+simulations at the same corner and draw. doc/datasheet.md gives every row with the run that made
+it, the OTA's schematic and extracted figures side by side, and the main curves.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| sndr (10 draws, -6 dBFS) | >= 78 dB | 79.44 | 79.82 | 78.95 | model, CI 70af9cd |
-| sndr_stretch | >= 84 dB | 79.44, missed | 79.82, missed | 78.95, missed | model, stretch row, CI 70af9cd |
-| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | 0.099 | 0.081 | 0.123 | schematic |
+| sndr (10 draws, -6 dBFS) | >= 78 dB | 81.16 | 81.73 | 80.96 | model |
+| sndr_stretch | >= 84 dB | 81.16, missed | 81.73, missed | 80.96, missed | model, stretch row |
+| thr1 to thr7 (30 draws, worst mean +- 3 sigma) | within +-0.25 LSB | | | 0.118, worst of the corners | schematic |
 | quantizer_undecided (30 draws) | 0 | 0 | 0 | 0 | schematic |
-| threshold_memory (project row) | <= 0.05 LSB | 0.002 | 0.033 | 0 | schematic |
+| threshold_memory (project row) | <= 0.05 LSB | 0.002 | 0.035 | 0 | schematic |
 | ota1_gain | >= 50 dB | 55.88 | 56.61 | 55.66 | extracted |
 | ota1_pm (worse of the ph1 and ph2 networks) | >= 60 deg | 84.2 | 83.4 | 81.9 | extracted |
 | ota1_cm_pm | >= 45 deg | 94.4 | 96.3 | 94.0 | extracted |
 | ota2_pm | >= 60 deg | 70.3 | 72.8 | 69.1 | extracted |
 | ota2_cm_pm | >= 45 deg | 89.5 | 85.6 | 90.5 | extracted |
-| int1_settle (8/7 FS step) | <= 150 ns | 57.3 | 67.8 | 47.7 | extracted |
-| OTA rows at the four supply and temperature crossings (project rows) | as above | gain 53.71, pm 83.3, ota2 pm 69.7, settle 69.6 ns | gain 53.50, pm 83.4, ota2 pm 70.4, settle 77.7 ns | gain 53.94, pm 81.9, ota2 pm 69.1, settle 60.7 ns | extracted |
+| int1_settle (8/7 FS step) | <= 150 ns | 55.4 | 60.0 | 55.6 | extracted |
+| OTA rows at the four supply and temperature crossings (project rows) | as above | gain 53.71, pm 83.3, ota2 pm 69.7, settle 64.7 ns | gain 53.50, pm 83.4, ota2 pm 70.4, settle 74.1 ns | gain 53.94, pm 81.9, ota2 pm 69.1, settle 56.6 ns | extracted |
 | ota1_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.400, 0.370 and 0.430 V | 0.607, 0.414, 0.635 | 0.600, 0.413, 0.633 | 0.641, 0.417, 0.641 | extracted |
 | ota2_swing at 1.2 V, 1.08 V and 1.32 V (project rows) | >= 0.378, 0.350 and 0.406 V | 0.670, 0.489, 0.705 | 0.651, 0.488, 0.700 | 0.712, 0.493, 0.712 | extracted |
-| ota_alone_gain (signoff/ota.toml) | >= 50 dB | 55.80 | 56.56 | 55.54 | extracted OTA alone |
-| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.41 to 9.35 | 6.51 to 11.98 | 4.51 to 7.42 | schematic, clkgen with the phase gate loads |
-| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.95 to 3.22 | 2.24 to 3.91 | 1.68 to 2.67 | schematic |
-| switch_settle, with crossings (project rows) | <= 100 ns | 53.1 | 78.86 | 61.6 | schematic |
+| ota_alone_gain (signoff/ota.toml) | >= 50 dB | | | 55.54, worst of the corners | extracted OTA alone |
+| nonoverlap and nonoverlap_12, with crossings (project rows) | 3 to 12 ns | 5.31 to 9.20 | 6.40 to 11.81 | 4.44 to 7.29 | schematic, clkgen with the phase gate loads |
+| phase_delay, with crossings (project rows) | 1 to 4 ns | 1.90 to 3.16 | 2.16 to 3.82 | 1.65 to 2.63 | schematic |
+| code_after_ph2d, with crossings (project rows) | >= 1 ns | 1.69 | 2.06 | 1.39 | schematic |
+| switch_settle, with crossings (project rows) | <= 100 ns | 51.7; 102.2 at -40 C, 1.08 V, missed | 164.8, missed | 52.8 | schematic |
 | function_tt (dcin -0.5, 0.05, 0.5) | <= 1 %FS | 0.085 | | | schematic |
 | dc_error | <= 1 %FS | 0.085 | 0.049 | 0.122 | schematic |
-| model_match | <= 0.5 %FS | 0.073 | 0.061 | 0.085 | schematic against the model |
-| wake | <= 5 us | 1.953 | 1.953 | 1.952 | schematic |
-| wake_stretch | <= 2 us | 1.953 | 1.953 | 1.952 | schematic, stretch row |
+| model_match | <= 0.5 %FS | 0.061 | 0.097 | 0.097 | schematic against the model |
+| summing_cm1, summing_cm2 (project rows) | <= 50 mV | 6.4, 13.4 | 3.3, 6.7 | 8.9, 18.7 | schematic |
+| their drift rows (project rows) | <= 0.2 mV a cycle | 0.0014, 0.0009 | 0.0028, 0.0072 | 0.0040, 0.0046 | schematic |
+| wake | <= 5 us | 1.956 | 1.958 | 1.955 | schematic |
+| wake_stretch | <= 2 us | 1.956 | 1.958 | 1.955 | schematic, stretch row |
 | dwa (project row) | 0 cycles | 0 | 0 | 0 | schematic |
-| power | <= 0.9 mW | 0.548 | | | schematic, logic as standard cells |
-| pd_current | <= 1 uA | | | 0.523 (logic 0.083) | schematic, logic as standard cells |
+| power | <= 0.9 mW | 0.549 | | | schematic, logic as standard cells |
+| pd_current | <= 1 uA | | | not measured (0.523 on the circuit of 5fbe461) | schematic, logic as standard cells |
 | logic_bench, logic_reset | 0 failures | 0 | | | Icarus |
-| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, its own Liberty corners |
+| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | 0, 49.24 ns, 0.109 ns | | | OpenROAD, worse of its own slow and fast Liberty corners |
 
 The OTA's drawing passes DRC (kit deck, zero errors) and LVS, with 1363 fF of extracted wiring
-capacitance on 40,563 um2. The sndr row holds with 0.85 dB to spare at ff_hot after the OTA's input
-pair and output sources were enlarged against flicker, OTA1's noise being the largest term of the
-model (doc/failures/model-sndr-ota-noise.md). The shortest bench of every block was also run at
-the crossings of the supply, temperature and passive corners, and the whole circuit at ss, 85 C,
-1.08 V and in two clock cases (doc/crossings.md, on earlier commits that each case names). Rows
-that are not met, and every part of the specification that is not built yet, are listed in
-signoff/pending, which CI prints.
+capacitance on 40,563 um2. OTA1's noise is the largest term of the model, and the 84 dB stretch
+row stays missed after three recorded attempts (doc/failures/model-sndr-stretch.md). Each DAC
+pair is held at vcm through ph1 so that the integrators' summing nodes keep their common mode
+(doc/failures/dc-summing-common-mode.md). Five whole-circuit cases outside CI, two of 420 cycles,
+met every row on 3c2dcc9 (doc/crossings.md); the block benches at the passive corners of make
+crossings were not run again on this revision. Rows that are not met, and every part of the
+specification that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## Using it
 
@@ -86,12 +93,13 @@ fresh machine:
     make          # builds the logic and runs the whole circuit at typical, three DC inputs
     make test     # what CI runs: Python packages, logic, layout, then the pytest suite
 
-In a fresh clone of 00d7510 with an empty HOME, `make` took 21 minutes of wall time on this machine
-(the three dc runs side by side, 3531 CPU s in all) and met every row of the dc bench at tt.
+In a fresh clone of 3c2dcc9 with an empty HOME, `make` took 31.5 minutes of wall time on this
+machine, which other simulations shared at the time (the three dc runs side by side, 3664 CPU s in
+all), and met every row of the dc bench at tt; `make test` then took 51 s and passed its 275 tests.
 
 `.ci/run` installs the packages, calls `make test`, then runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending. The run of 70af9cd took 69 minutes on 8
-cores and 443 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
+configuration in signoff/ and prints signoff/pending. The run of abb5fec took 57 minutes on 8
+cores and 431 CPU minutes (doc/cpu.md). Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | target | what it does |

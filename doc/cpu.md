@@ -30,6 +30,10 @@ own count as `transistors`.
 | whole circuit | 833 | | 989 | 835 |
 | logic as standard cells (69 cells and the core's footer) | 687 | power and pd benches only | | |
 
+Since 3c2dcc9 each DAC unit holds its shorted pair at vcm through ph1 with two more transistors,
+so each DAC has 112 and the dc bench prints 870 transistors (with the extracted OTA's fingers
+merged), against 842 before.
+
 Magic's LVS extraction writes every finger of a transistor as its own instance, so the extracted OTA
 has 119 transistors where its schematic has 41, and the dc bench held 989 transistors against the
 850 of the architecture's budget. The dc bench now merges parallel fingers of the extracted netlist
@@ -342,3 +346,24 @@ both configurations (48 of 48 spec items, 3 of 3 faults, the lock compared). sig
 spec group at 3244 s and the faults at 792 s. The dc runs took 1131 to 1187 CPU s at ss_cold with
 their block decks, 1083 to 1097 s at tt and 1013 to 1072 s at ff_hot. The best figure for the
 budget is still 1131 s at ss_cold, against 600.
+
+## CI run of abb5fec
+
+`.ci/run` in a clean clone beside the shared lock, with an empty HOME, timed by /usr/bin/time, on
+abb5fec (the DAC pairs held at vcm through ph1, 870 transistors in the dc bench, and the dc, power
+and pd benches' breakpoints every nanosecond after each rising clock edge): 57 min 25 s of wall
+time and 431 CPU minutes (25,760 s user, 99 s system). signoff timed the spec group at 3377 s.
+The machine ran nothing else for that run's length. The run ended in SIGNOFF PASS for ota.toml and
+SIGNOFF FAIL for spandel.toml (switch_settle, pd_current and the dac_bit_swap fault; README,
+Results), and the faults group stopped after 6 s on the fault whose patch no longer applied, so
+that fault's 30 model draws, about 13 minutes of CPU in earlier runs, are not in the figure. The
+nine dc runs, each with its block decks:
+
+| corner | dcin -0.5 | dcin 0.05 | dcin 0.5 | time points | Newton iterations |
+|---|---|---|---|---|---|
+| tt | 1196 s | 1166 s | 1187 s | 42,293 to 43,453 | 214,191 to 219,726 |
+| ss_cold | 1281 s | 1309 s | 1250 s | 43,096 to 43,325 | 219,400 to 221,711 |
+| ff_hot | 1115 s | 1080 s | 1067 s | 39,719 to 41,506 | 198,775 to 202,907 |
+
+None reported a d_cosim time reversal. The best figure for the budget is now 1250 s at ss_cold,
+against 600.

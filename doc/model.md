@@ -130,7 +130,11 @@ draw their sequences from the sample's seed.
 | ss_cold | 81.55 dB (2) | 81.55 to 82.92 | 89.06 to 90.40 | 86.63 to 87.36 | 82.32 to 83.63 |
 | ff_hot | 80.65 dB (2) | 80.65 to 82.00 | 89.19 to 90.79 | 86.36 to 87.16 | 81.70 to 82.83 |
 
-The sndr row (78 dB) is met on every draw at every corner, by 2.65 dB at ff_hot. The
+The sndr row (78 dB) is met on every draw at every corner, by 2.65 dB at ff_hot. On the circuit
+of abb5fec (the DAC pairs held at vcm through ph1), the model bench in that commit's CI run gives
+81.16, 81.73 and 80.96 dB in the worst draws at tt, ss_cold and ff_hot (81.16 to 82.08, 81.73 to
+82.57 and 80.96 to 81.77 over the draws), with OTA1's noise alone at -89.5 to -88.4 dBFS at
+ff_hot. The
 sndr_stretch row (84 dB) is missed at every corner, by 2.64 dB at tt, 2.45 dB at ss_cold and
 3.35 dB at ff_hot. The worst draw is set by the noise sequence of its seed more than by its
 mismatch. Before the noise sequences were drawn independently (finding E1 of the design
