@@ -147,3 +147,13 @@ doc/crossings.md) judge the last 96 codes, after 319 skipped:
 Both have settled, and every dc row is met over the last 96 codes. The run at 85 C logged 417
 d_cosim time reversals of at most 3.80 ps, inside the 10 ps that the dc bench accepts
 (doc/failures/dc-cosim-time-reversal.md); the 125-cycle runs at 85 C and 1.08 V logged 113 to 115.
+
+### What the second fix left open
+The CI run of abb5fec met every summing-node row at every corner, and failed on two rows that the
+second fix moved. switch_settle at ss_cold reads 164.8 ns for both DAC groups (102.2 ns at tt,
+-40 C, 1.08 V): the 0.5/1 um vcm switches bring each pair's common mode to 14 bits only at the
+end of ph1, while the differential short settles as before. A hold that meets 100 ns there needs
+several times that gate on ph1d, against 0.19 ns of non-overlap margin. The pd run at ff_hot stops
+at 1.314 us on a time step too small at node clk: plain ngspice on its deck passes that point with
+the plain phase buffers in place of the wider ph1d buffers, and stops without the vcm switches, so
+the wider buffers set it off. Both stand in signoff/pending, not yet reworked.
