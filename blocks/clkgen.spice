@@ -39,9 +39,10 @@ xb1a n1 ph1b vdd vss clkgen_buf
 xb1b ph1b ph1 vdd vss clkgen_buf
 xd1a ph1 d1a vdd vss clkgen_inv
 xd1b d1a d1b vdd vss clkgen_delay
-* ph1db and ph1d carry the most gate of any phase (208 and 116 um as 0.13 um gates, with the dac pairs' shorts and
-* common-mode switches), so their buffers are a third wider: with the phase buffer ph1 falling to
-* ph2 rising took 12.04 ns at ss, 85 C, 1.08 V, against at most 12, and 11.60 ns with these
+* ph1db and ph1d carry the most gate of any phase (208 and 116 um as 0.13 um gates, with the dac
+* pairs' shorts and common-mode switches), so their buffers are a third wider: with the phase
+* buffer ph1 falling to ph2 rising took 12.04 ns at ss, 85 C, 1.08 V, against at most 12, and
+* 11.60 ns with these
 xb1c d1b ph1db vdd vss clkgen_drv
 xb1d ph1db ph1d vdd vss clkgen_drv
 xd1c ph1d d1c vdd vss clkgen_guard
