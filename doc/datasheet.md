@@ -38,7 +38,7 @@ in both integrators.
 |---|---|---|
 | vinp, vinn | in | differential input, common mode vdd/2 |
 | clk | in | 2.816 MHz clock |
-| en | in | high to convert, low for power-down |
+| en | in | high to convert, low for power-down, and held low until vdd is within its operating range |
 | ibias | in | 10 uA bias current, sunk by the IP |
 | code[2:0] | out | number of ones in the quantizer's thermometer code, registered |
 | valid | out | high once the integrators have run two cycles after their release |
@@ -113,6 +113,10 @@ While en is low the clock generator holds every phase low, every bias node is pa
 that turns its mirror off, the ladder header is open, both integrators are held in reset and the
 logic's core sits on a ground that en opens. doc/power_down.md gives the state of every block and
 its leakage.
+
+en must be held low while the supply rises. The logic has no power-on reset and is cleared only
+while en is low, so with en held high through a slow supply ramp valid was seen to rise before the
+integrators had been reset.
 
 When en rises, clkgen retimes it on a falling clk edge before it lets the clock through, so the
 first phase is whole. spandel_ctrl passes en through a two-flop synchroniser on clk_logic,
