@@ -358,8 +358,8 @@ until then they are open and listed in signoff/pending as ota_drawing_repairs.
      - They are files in tests/cases/.
      - pytest
    * - E19
-     - en high through a 10 us supply ramp at ss_cold: int_rst never rose; valid rose at vdd
-       0.64 V.
+     - Whole circuit at ss_cold, en high through a 10 us supply ramp: int_rst never rose, and
+       valid rose before the ramp ended.
      - minor
      - Datasheet: en held low until vdd is in range (no power-on reset).
      - none in CI; datasheet
